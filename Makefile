@@ -1,0 +1,56 @@
+# Build and test targets of the bamboo-switch LNA
+
+PDK_ROOT ?= /opt/pdk
+SC_HD := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd
+
+# lna_ctrl
+CTRL_BUILD := build/ctrl
+CTRL_PORTS := clk rst_n en mode en_a hi_a fast rdy vddd vss
+CTRL_GATES := $(CTRL_BUILD)/lna_ctrl_gates.v $(CTRL_BUILD)/lna_ctrl.json
+CTRL_CELL_MODELS := $(SC_HD)/verilog/primitives.v $(SC_HD)/verilog/sky130_fd_sc_hd.v
+
+.PHONY: ctrl test-ctrl ctrl-slice ctrl-cosim ctrl-cosim-slice clean
+
+ctrl: $(CTRL_BUILD)/lna_ctrl.spice
+
+# abc hangs under a long TMPDIR, so yosys gets /tmp
+$(CTRL_GATES) &: rtl/lna_ctrl.sv rtl/lna_ctrl.tcl
+	mkdir -p $(CTRL_BUILD)
+	TMPDIR=/tmp yosys -q -l $(CTRL_BUILD)/yosys.log -c rtl/lna_ctrl.tcl
+
+$(CTRL_BUILD)/lna_ctrl.spice: $(CTRL_BUILD)/lna_ctrl.json scripts/gates_to_spice.py
+	python3 scripts/gates_to_spice.py $< $@ --top lna_ctrl --ports "$(CTRL_PORTS)" \
+		--kit-spice $(SC_HD)/spice/sky130_fd_sc_hd.spice
+
+$(CTRL_BUILD)/tb_rtl.vvp: tb/lna_ctrl_directed_tb.sv rtl/lna_ctrl.sv
+	mkdir -p $(CTRL_BUILD)
+	iverilog -g2012 -Wall -o $@ $^
+
+$(CTRL_BUILD)/tb_gates.vvp: tb/lna_ctrl_directed_tb.sv $(CTRL_BUILD)/lna_ctrl_gates.v
+	iverilog -g2012 -DFUNCTIONAL -DUNIT_DELAY=#1 -o $@ $^ $(CTRL_CELL_MODELS)
+
+# The testbench stops with $$stop on a failure, which vvp -N turns into exit code 1.
+test-ctrl: $(CTRL_BUILD)/tb_rtl.vvp $(CTRL_BUILD)/tb_gates.vvp
+	@echo "lna_ctrl directed test, RTL"
+	vvp -n -N $(CTRL_BUILD)/tb_rtl.vvp
+	@echo "lna_ctrl directed test, gate netlist with the kit's cell models"
+	vvp -n -N $(CTRL_BUILD)/tb_gates.vvp
+
+ctrl-slice: $(CTRL_BUILD)/lna_ctrl.spice
+	/usr/bin/time -f "wall_s = %e\ncpu_user_s = %U\ncpu_system_s = %S" \
+		ngspice -b benches/ctrl_slice.sp > $(CTRL_BUILD)/ctrl_slice.log 2>&1; \
+		status=$$?; grep -E "^[a-z_]+ = |rror|too small" $(CTRL_BUILD)/ctrl_slice.log; exit $$status
+
+ctrl-cosim: $(CTRL_BUILD)/lna_ctrl_cosim.vvp
+
+$(CTRL_BUILD)/lna_ctrl_cosim.vvp: rtl/lna_ctrl.sv
+	mkdir -p $(CTRL_BUILD)
+	iverilog -g2012 -o $@ $<
+
+ctrl-cosim-slice: $(CTRL_BUILD)/lna_ctrl_cosim.vvp
+	/usr/bin/time -f "wall_s = %e\ncpu_user_s = %U\ncpu_system_s = %S" \
+		ngspice -b benches/ctrl_cosim_slice.sp > $(CTRL_BUILD)/ctrl_cosim_slice.log 2>&1; \
+		status=$$?; grep -E "^[a-z_]+ = |rror|too small" $(CTRL_BUILD)/ctrl_cosim_slice.log; exit $$status
+
+clean:
+	rm -rf build

@@ -1,0 +1,20 @@
+* lna_analog: the LNA's analog blocks, coils and drain damping
+.subckt lna_analog rf_in rf_out en_a hi_a fast vdda vss
+
+* Bias
+* The reference runs from en_a, so it always starts together with the fast window.
+xref en_a iref vdda vss bias_ref
+xmir iref en_a hi_a fast vg vca vcb vbf vdda vss mode_mirror
+
+* Signal path
+* Lg and the input devices resonate near 2.4 GHz in high mode and 2.3 GHz in low.
+xlg rf_in in coil l=4.5n
+xcore in s d vg vca vcb fast vss lna_core
+xls s vss coil l=0.6n
+* Ld tunes d, with the cascode drains and the follower gate, to about 2.5 GHz.
+xld vdda d coil l=7.5n
+* Rd (about 620 ohm) sets the core gain and keeps the follower's gate source
+* resistive, so its output resistance stays positive in band.
+xrd vdda d vss sky130_fd_pr__res_high_po w=8 l=13
+xout d rf_out vbf vdda vss out_follower
+.ends lna_analog

@@ -1,0 +1,141 @@
+#!/usr/bin/env python3
+"""Write a Yosys gate netlist (JSON) of sky130_fd_sc_hd cells as a SPICE subcircuit."""
+
+import argparse
+import json
+import os
+import re
+import sys
+
+SUPPLY_PINS = {"VPWR": "vddd", "VPB": "vddd", "VGND": "vss", "VNB": "vss"}
+CONSTANT_NETS = {"1": "vddd", "0": "vss"}
+
+
+def read_kit_cells(path):
+    """Port order and device lines of every .subckt in the kit's SPICE file."""
+    cells = {}
+    name = None
+    with open(path) as handle:
+        for line in handle:
+            words = line.split()
+            if not words:
+                continue
+            keyword = words[0].lower()
+            if keyword == ".subckt":
+                name = words[1]
+                cells[name] = {"ports": words[2:], "devices": []}
+            elif keyword == ".ends":
+                name = None
+            elif name and words[0][0] in "Xx":
+                cells[name]["devices"].append(words)
+    return cells
+
+
+def transistor_count(cells, name, memo):
+    if name in memo:
+        return memo[name]
+    total = 0
+    for words in cells[name]["devices"]:
+        model = next((w for w in words[1:] if "=" not in w and (w.startswith("sky130_") or w in cells)), None)
+        if model in cells:
+            total += transistor_count(cells, model, memo)
+        elif model and "fet" in model:
+            total += 1
+    memo[name] = total
+    return total
+
+
+def spice_name(name):
+    name = name.lstrip("\\")
+    name = re.sub(r"\[(\d+)\]", r"_\1", name)
+    return re.sub(r"[^A-Za-z0-9_]", "_", name)
+
+
+def net_names(module):
+    """One name per bit: the port's own name, else a public wire's, else n<bit>."""
+    names = {}
+    for port, info in module["ports"].items():
+        for index, bit in enumerate(info["bits"]):
+            if isinstance(bit, int):
+                names[bit] = spice_name(port if len(info["bits"]) == 1 else f"{port}[{index}]")
+    ranked = sorted(module["netnames"].items(), key=lambda item: (item[1].get("hide_name", 0), item[0]))
+    for wire, info in ranked:
+        if info.get("hide_name"):
+            continue
+        for index, bit in enumerate(info["bits"]):
+            if isinstance(bit, int) and bit not in names:
+                names[bit] = spice_name(wire if len(info["bits"]) == 1 else f"{wire}[{index}]")
+    return names
+
+
+def main():
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("netlist", help="Yosys write_json output")
+    parser.add_argument("output", help="SPICE file to write")
+    parser.add_argument("--top", required=True)
+    parser.add_argument("--ports", required=True, help="subcircuit port order, power pins included")
+    parser.add_argument("--kit-spice", required=True, help="the kit's cell SPICE, read for port order only")
+    args = parser.parse_args()
+
+    with open(args.netlist) as handle:
+        design = json.load(handle)
+    module = design["modules"][args.top]
+    kit = read_kit_cells(args.kit_spice)
+    names = net_names(module)
+
+    # subcircuit pins must be exactly the module's ports plus the two rails
+    pins = args.ports.split()
+    expected = set(spice_name(p) for p in module["ports"]) | {"vddd", "vss"}
+    if set(pins) != expected or len(pins) != len(expected):
+        sys.exit(f"port list {pins} does not match the module's ports and rails {sorted(expected)}")
+
+    def net(bit):
+        if isinstance(bit, int):
+            return names.setdefault(bit, f"n{bit}")
+        if bit in CONSTANT_NETS:
+            return CONSTANT_NETS[bit]
+        sys.exit(f"undriven or unknown constant '{bit}' in the netlist")
+
+    lines = []
+    counts = {}
+    memo = {}
+    transistors = 0
+    for index, (cell_name, cell) in enumerate(sorted(module["cells"].items())):
+        kind = cell["type"]
+        if kind not in kit:
+            sys.exit(f"cell {cell_name} of type {kind} is not a kit cell")
+        connections = cell["connections"]
+        nodes = []
+        for port in kit[kind]["ports"]:
+            if port in SUPPLY_PINS:
+                nodes.append(SUPPLY_PINS[port])
+            elif port in connections:
+                bits = connections[port]
+                if len(bits) != 1:
+                    sys.exit(f"cell {cell_name} port {port} is {len(bits)} bits wide")
+                nodes.append(net(bits[0]))
+            elif cell.get("port_directions", {}).get(port) == "output":
+                nodes.append(f"{spice_name(cell_name)}_{port}_open")
+            else:
+                sys.exit(f"cell {cell_name} ({kind}) leaves input {port} unconnected")
+        unknown = set(connections) - set(kit[kind]["ports"])
+        if unknown:
+            sys.exit(f"cell {cell_name} ({kind}) has ports {sorted(unknown)} the kit cell lacks")
+        lines.append(f"x{index} {' '.join(nodes)} {kind}")
+        counts[kind] = counts.get(kind, 0) + 1
+        transistors += transistor_count(kit, kind, memo)
+
+    script = os.path.relpath(sys.argv[0])
+    with open(args.output, "w") as handle:
+        handle.write(f"* Generated by {script} from {args.netlist}; edits are lost on the next build\n")
+        handle.write(f"* {sum(counts.values())} kit cells, {transistors} transistors\n")
+        for kind in sorted(counts):
+            handle.write(f"*   {counts[kind]:3d} {kind}\n")
+        handle.write(f".subckt {args.top} {' '.join(pins)}\n")
+        handle.write("\n".join(lines) + "\n")
+        handle.write(f".ends {args.top}\n")
+    print(f"{args.output}: {sum(counts.values())} cells, {transistors} transistors")
+
+
+if __name__ == "__main__":
+    main()
