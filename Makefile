@@ -9,7 +9,28 @@ CTRL_PORTS := clk rst_n en mode en_a hi_a fast rdy vddd vss
 CTRL_GATES := $(CTRL_BUILD)/lna_ctrl_gates.v $(CTRL_BUILD)/lna_ctrl.json
 CTRL_CELL_MODELS := $(SC_HD)/verilog/primitives.v $(SC_HD)/verilog/sky130_fd_sc_hd.v
 
-.PHONY: ctrl test-ctrl ctrl-slice ctrl-cosim ctrl-cosim-slice clean
+.PHONY: all test tt plots signoff ctrl test-ctrl test-ctrl-rtl test-ctrl-gates ctrl-slice ctrl-cosim ctrl-cosim-slice clean
+
+BENCHES := sp_high sp_low noise power startup settle_en settle_mode duty pd
+
+all: ctrl
+
+# Own tests: measurement code and the control logic's directed test
+test: ctrl
+	scripts/run_tests.sh
+
+# Every bench once at the typical corner, schematic, no mismatch
+tt: ctrl
+	signoff sim signoff/lna.toml $(BENCHES) --corner tt --samples 0 --out build/tt
+	cat build/tt/spec/table.md
+
+# Datasheet plots from the tt runs (needs Matplotlib)
+plots:
+	python3 scripts/plots.py --runs build/tt --out doc/plots
+
+# The whole sign-off; its last line decides
+signoff: ctrl
+	signoff run signoff/lna.toml
 
 ctrl: $(CTRL_BUILD)/lna_ctrl.spice
 
@@ -30,9 +51,13 @@ $(CTRL_BUILD)/tb_gates.vvp: tb/lna_ctrl_directed_tb.sv $(CTRL_BUILD)/lna_ctrl_ga
 	iverilog -g2012 -DFUNCTIONAL -DUNIT_DELAY=#1 -o $@ $^ $(CTRL_CELL_MODELS)
 
 # The testbench stops with $$stop on a failure, which vvp -N turns into exit code 1.
-test-ctrl: $(CTRL_BUILD)/tb_rtl.vvp $(CTRL_BUILD)/tb_gates.vvp
+test-ctrl: test-ctrl-rtl test-ctrl-gates
+
+test-ctrl-rtl: $(CTRL_BUILD)/tb_rtl.vvp
 	@echo "lna_ctrl directed test, RTL"
 	vvp -n -N $(CTRL_BUILD)/tb_rtl.vvp
+
+test-ctrl-gates: $(CTRL_BUILD)/tb_gates.vvp
 	@echo "lna_ctrl directed test, gate netlist with the kit's cell models"
 	vvp -n -N $(CTRL_BUILD)/tb_gates.vvp
 

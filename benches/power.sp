@@ -7,13 +7,16 @@
 vdda vdda 0 {vdd}
 vddd vddd 0 {vddd}
 
-vclk clks 0 pulse(0 {vddd} 0 100p 100p {tck/2-100p} {tck})
-rclk clks clk 50
+* Clock, squared up from a sine by a kit buffer
+vclk clks 0 sin({vddd/2} {vddd/2} {1/tck} 0 0 0)
+rclk clks clkin 50
+xclkbuf clkin 0 0 vddd vddd clk sky130_fd_sc_hd__buf_2
+
 vrst rsts 0 pwl(0 0 20n 0 20.1n {vddd})
 rrst rsts rst_n 50
-ven ens 0 pwl(0 0 63n 0 63.1n {vddd})
+ven ens 0 pwl(0 0 64.5n 0 64.6n {vddd})
 ren ens en 50
-vmode modes 0 pwl(0 {vddd} 1000.5n {vddd} 1000.6n 0)
+vmode modes 0 pwl(0 {vddd} 1002n {vddd} 1002.1n 0)
 rmode modes mode 50
 
 * Ports terminated, no tone
@@ -25,19 +28,20 @@ cload rdy 0 20f
 
 .control
 save vdda#branch vddd#branch
-tran 50p 2000n 0 50p
-* Averages over whole clock periods, long after each mode has settled
+tran 100p 1600n 0 100p
+
+* Averages over whole clk periods, long after each mode has settled
 meas tran ia_high avg vdda#branch from=500n to=1000n
 meas tran id_high avg vddd#branch from=500n to=1000n
-meas tran ia_low avg vdda#branch from=1500n to=2000n
-meas tran id_low avg vddd#branch from=1500n to=2000n
+meas tran ia_low avg vdda#branch from=1343.75n to=1593.75n
+meas tran id_low avg vddd#branch from=1343.75n to=1593.75n
 let va = @vdda[dc]
 let vd = @vddd[dc]
 let p_high = -1e3 * (va * ia_high + vd * id_high)
 let p_low = -1e3 * (va * ia_low + vd * id_low)
-let i_logic_ua = -1e6 * id_high
+let logic_ua = -1e6 * id_high
 echo "p_high_mw = $&p_high"
 echo "p_low_mw = $&p_low"
-echo "logic_high_ua = $&i_logic_ua"
+echo "logic_high_ua = $&logic_ua"
 .endc
 .end

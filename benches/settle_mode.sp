@@ -2,21 +2,28 @@
 .include $ROOT/blocks/coil.spice
 .include $ROOT/blocks/lna_analog.spice
 .include $ROOT/blocks/lna_top.spice
+.include $ROOT/benches/static_copy.inc
 
 .param tck=31.25n
 vdda vdda 0 {vdd}
 vddd vddd 0 {vddd}
 
-* Clock, reset and pins
-* Pin edges sit 0.5 ns after a rising clk edge, which gives the longest
-* synchroniser delay.
-vclk clks 0 pulse(0 {vddd} 0 100p 100p {tck/2-100p} {tck})
-rclk clks clk 50
+* Clock
+* A sine squared up by a kit buffer gives real edges with no source
+* breakpoints. ngspice stopped with "timestep too small" at the breakpoints
+* of a pulse clock in some mismatch samples.
+vclk clks 0 sin({vddd/2} {vddd/2} {1/tck} 0 0 0)
+rclk clks clkin 50
+xclkbuf clkin 0 0 vddd vddd clk sky130_fd_sc_hd__buf_2
+
+* Reset and pins
+* Enabled into high mode first. Each mode edge comes 2 ns after a rising clk
+* edge, the longest synchroniser delay.
 vrst rsts 0 pwl(0 0 20n 0 20.1n {vddd})
 rrst rsts rst_n 50
-ven ens 0 pwl(0 0 63n 0 63.1n {vddd})
+ven ens 0 pwl(0 0 64.5n 0 64.6n {vddd})
 ren ens en 50
-vmode modes 0 pwl(0 {vddd} 438n {vddd} 438.1n 0 906.75n 0 906.85n {vddd})
+vmode modes 0 pwl(0 {vddd} 439.5n {vddd} 439.6n 0 845.75n 0 845.85n {vddd})
 rmode modes mode 50
 
 * 2.4 GHz tone at -40 dBm into 50 ohm
@@ -26,17 +33,6 @@ rload rf_out 0 50
 
 xdut rf_in rf_out en mode clk rst_n rdy vdda vddd 0 lna_top
 cload rdy 0 20f
-
-* Static copy for the final gain
-* The same analog circuit held in each mode by ideal levels gives the
-* small-signal S21 that each segment must settle to.
-vsen sen 0 {vdd}
-vshi shi 0 {vdd}
-vsfast sfast 0 0
-vstat ssrc 0 dc 0 ac 1
-rstat ssrc sin 50
-rsout sout 0 50
-xstat sin sout sen shi sfast vdda 0 lna_analog
 
 .control
 set wr_vecnames
@@ -49,10 +45,10 @@ alter vshi dc = 0
 ac lin 1 2.4e9 2.4e9
 let s21_now = db(2 * v(sout) / v(ssrc))
 set s21_low = "$&s21_now"
-alter vsen dc = 0
-tran 8p 1360n 0 8p
+alter vsdd dc = 0
+tran 16p 1250n 0 16p
 wrdata settle.txt v(src) v(rf_out)
-echo "low 438e-9 888e-9 $s21_low" > segments.txt
-echo "high 906.75e-9 1356.75e-9 $s21_high" >> segments.txt
+echo "low 439.5e-9 839.5e-9 $s21_low" > segments.txt
+echo "high 845.75e-9 1245.75e-9 $s21_high" >> segments.txt
 .endc
 .end

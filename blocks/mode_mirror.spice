@@ -18,6 +18,17 @@ xmn0 iref iref vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 p
 xmn1 pgate iref vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xmp0 pgate pgate vdda vdda sky130_fd_pr__pfet_01v8 w=4 l=0.5 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16
 
+* pgate kick while fast is high
+* Every burst starts with pgate at vdda and its whole gate load (about 1.2 pF)
+* to pull down. From iref alone that took 70 ns at ss_cold, most of the fast
+* window. While fast is high, Rk sinks about seven times iref from pgate and
+* a diode seven times MP0 takes it, so pgate lands near its final value within
+* about 10 ns, before the reference is even up.
+xmkn pk fast vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xrk pgate pk vss sky130_fd_pr__res_high_po w=1 l=27.8
+xmpk pgk pgate vdda vdda sky130_fd_pr__pfet_01v8 w=28 l=0.5 nf=14 ad=4.06 as=4.64 pd=36.12 ps=41.28
+xspk pgate fastb pgk vdda sky130_fd_pr__pfet_01v8 w=8 l=0.15 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
+
 * Off state
 * en_a low lifts pgate to vdda and grounds iref and every output, so each burst
 * starts from the rails.

@@ -1,0 +1,85 @@
+# bamboo-switch 2.4 GHz two-mode LNA
+
+bamboo-switch is the low-noise amplifier of a low-power 2.4 GHz radio receiver on SKY130, built from the
+1.8 V devices of sky130_fd_pr. In high mode it gives about 17 dB of S21 with a noise figure under 4 dB for
+about 10 mW. In low mode it keeps the 50 ohm input match and gives about 9 dB for about 4.4 mW. The radio
+drops the LNA to low mode when the link has margin and duty-cycles it between bursts, so the match holds in
+both modes and the gain settles within 300 ns of an enable or a mode change.
+
+Every figure on this page comes from schematic simulation (transistor level, with junction areas and
+estimated wire loads). Nothing is drawn or extracted yet, so no figure here comes from a layout, and the
+real-number model does not exist yet.
+
+## How the technique carries over
+
+The circuit follows the switched-stage, adjustable-bias LNA of Hitko's thesis (Circuit Design and
+Technological Limitations of Silicon RFICs for Wireless Applications, Sections 5.1.2 and 5.1.3). Two
+parallel cascode stages share one input and one output and are switched by their own transistors, so no RF
+switch sits in the signal path. A switched current-source bias sets each stage's current away from the RF
+path. Three things changed on the way from 5.8 GHz SiGe to 1.8 V CMOS.
+
+| what | thesis | here | why |
+|---|---|---|---|
+| input devices | HBTs | inductively degenerated nfet_01v8 (l = 0.15 um) | the only RF device of the 1.8 V kit |
+| frequency | 5.8 GHz | 2.4 GHz | nfet_01v8 reaches an fT of only 10 to 15 GHz at these current densities |
+| gain paths | stages sized for gain | stage A is 36% of the input width and conducts in both modes, B only in high mode, and B is switched off at its cascode gate | B keeps its gate capacitance in triode, so the input resonance barely moves and the match holds in both modes |
+| reference | delta-VBE | constant-gm beta multiplier on one res_high_po | keeps every gm roughly constant over temperature |
+
+Re(Zin) = R_Lg + s omega_T Ls, where s is the conducting share of the input capacitance. High mode sits
+above 50 ohm and low mode below it, and the coil loss keeps the input Q near 1, so both modes stay inside
+-6 dB over 2.4 to 2.5 GHz.
+
+## Block diagram
+
+```
+ rf_in --Lg--> in [lna_core] d ----+---- Ld ----+-- vdda         Rd (res_high_po) across Ld
+               Cin, Rb + bypass,   |            |
+               M1a/M2a, M1b/M2b    +-- Rd ------+
+               s --Ls-- vss        |
+                                   +--> in [out_follower] out --> rf_out (50 ohm)
+ [bias_ref] --iref--> [mode_mirror] --> vg, vca, vcb, vbf
+     ^ en_a               ^ en_a, hi_a, fast                fast --> Rb bypass in lna_core
+ clk, rst_n, en, mode --> [lna_ctrl] --> en_a, hi_a, fast, rdy
+```
+
+The coils are lumped models outside the core, each an inductor in series with its loss resistor, for
+Q = 5.4 at 2.4 GHz (Lg = 4.5 nH, Ls = 0.6 nH, Ld = 7.5 nH). lna_analog holds the analog blocks, the coils
+and Rd. lna_top adds lna_ctrl.
+
+## Pins
+
+| pin | direction | function |
+|---|---|---|
+| rf_in, rf_out | in, out | 50 ohm RF ports, DC-blocked inside |
+| en | in | enable (1) or power-down (0), asynchronous to clk |
+| mode | in | high mode (1) or low mode (0), asynchronous to clk |
+| clk, rst_n | in | 32 MHz reference clock of the radio, active-low reset |
+| rdy | out | gain settled in the mode requested |
+| vdda, vddd, vss | supply | analog rail and logic rail (1.7 to 1.9 V each), one ground |
+
+en and mode must each hold for at least three clk periods. clk must run while en is high and for three
+periods after en falls, and may stop after that.
+
+## Blocks
+
+| block | contents | current at tt (high, low, off) |
+|---|---|---|
+| lna_core | M1a 360 um and M1b 640 um with half-width cascodes, Cin 4 pF, Rb 5 kohm with its fast bypass, 2 pF bypasses on vca and vcb | 3.5, 1.3, 0 mA |
+| out_follower | 200 um nfet follower, 200 um sink at l = 0.5, Cout 8 pF | 2.0, 1.0, 0 mA |
+| bias_ref | beta multiplier, start-up, power-down clamps | 31 uA |
+| mode_mirror | cascoded replica of M1a for vg, replica legs for vca and vcb, vbf for 2 or 1 mA, fast-charge legs | about 0.13 mA |
+| lna_ctrl | 41 sky130_fd_sc_hd cells (12 flops), see the control logic page | about 5 uA clocked |
+
+The core runs at 3.5 mA in high mode, not the 2.5 mA of the first budget. At 2.5 mA the noise figure at
+ss_hot came within 0.2 dB of its limit, and the extra 1 mA costs 1.8 mW against a limit of 17 mW. Stage A
+runs at the same current density in both modes, so vg does not move with the mode, and a mode change moves
+only vcb.
+
+## Modes
+
+After reset, or with en low, en_a, hi_a, fast and rdy are 0 and every bias node sits at a rail. en and
+mode pass two-flop synchronisers, and en_a and hi_a come from the second flop. bias_ref starts from en_a,
+so the reference and the fast window always start together. fast is high for two clk periods from the
+edge at which en_a rises or hi_a changes. It bypasses Rb and adds four times each bias leg's current into a
+replica four times wider, so each node is driven hard but aims at its final voltage. rdy falls within a
+gate delay of a pin change and rises ten periods after the last change of en_a or hi_a.
