@@ -8,11 +8,11 @@ vdda vdda 0 {vdd}
 vddd vddd 0 {vddd}
 
 * Clock
-* The sine is gated by a kit and2, so clk runs for twelve periods and then
-* stops low. The gate falls while the sine is low, so no runt pulse comes out.
+* The sine passes a kit and2, whose other input stops clk low for the
+* power-down run.
 vclk clks 0 sin({vddd/2} {vddd/2} {1/tck} 0 0 0)
 rclk clks clkin 50
-vcke ckes 0 pwl(0 {vddd} 398.4n {vddd} 398.5n 0)
+vcke ckes 0 {vddd}
 rcke ckes cke 50
 xclkgate clkin cke 0 0 vddd vddd clk sky130_fd_sc_hd__and2_1
 
@@ -31,15 +31,22 @@ cload rdy 0 20f
 
 .control
 save vdda#branch vddd#branch
-tran 100p 1000n 0 1n
 
-* Logic with clk running, then both rails with clk stopped
+* Logic with clk running and en low
+tran 100p 400n 0 1n
 meas tran id_clocked avg vddd#branch from=156.25n to=375n
-meas tran ia avg vdda#branch from=600n to=1000n
-meas tran id avg vddd#branch from=600n to=1000n
-let idd = -1e6 * (ia + id)
 let logic_clocked = -1e6 * id_clocked
-echo "idd_ua = $&idd"
 echo "logic_clocked_ua = $&logic_clocked"
+
+* Both rails with clk stopped, long after power-down
+* The follower's output sits on the 8 pF of Cout and creeps up through
+* subthreshold conduction after the sink turns off, so the current takes
+* microseconds to fall to its floor.
+alter vcke dc = 0
+tran 1n 20u 0 20n
+meas tran ia avg vdda#branch from=15u to=20u
+meas tran id avg vddd#branch from=15u to=20u
+let idd = -1e6 * (ia + id)
+echo "idd_ua = $&idd"
 .endc
 .end

@@ -1,9 +1,10 @@
 Design review
 =============
 
-The plan was read by reviewers who had only the specification and the plan, and who worked concrete
-cases through it by hand. Each fault they could show is listed here with the way the design answers it
-and the run or test that covers it now. A second reading of the plan later added R14 and R15. Figures
+The architecture of the LNA was checked by hand calculation in independent readings that had only the
+specification and the architecture to go on, and that worked concrete cases through it. Each fault
+that a reading could show is listed here with the way the design answers it and the run or test that
+covers it now. A second reading later added R14 and R15. Figures
 named here come from schematic runs of ``signoff sim`` at the corner given, unless the row says
 otherwise. Rows that are not covered yet name their line in ``signoff/pending``.
 
@@ -44,7 +45,9 @@ otherwise. Rows that are not covered yet name their line in ``signoff/pending``.
        to 320 ns to charge the gate node and the cascode bypasses.
      - fast bypasses Rb and adds four-times charging legs on vg, vca and vcb (and a matched leg on vbf)
        for two clk periods after en_a rises or hi_a changes.
-     - Row settle_enable at every corner.
+     - Row settle_enable at every corner (worst 184 ns at ss_cold). The first cut showed the fast window
+       wasted while pgate came down from vdda on iref alone, so pgate is now kicked during fast (see
+       the note on that failure).
    * - R5
      - serious
      - Switching vcb onto vca dumped an empty bypass onto vca and cut stage A's cascode off on every
@@ -93,8 +96,10 @@ otherwise. Rows that are not covered yet name their line in ``signoff/pending``.
    * - R13
      - minor until timed
      - Transients with a 2.4 GHz tone and about 500 logic transistors might take 10 to 30 CPU minutes.
-     - Timed: see the bench times in the datasheet. The logic stays at transistor level in every bench.
-     - The wall time of each bench at tt, recorded in the datasheet.
+     - Timed. With a 16 ps step, settle_en took 423 s, settle_mode 303 s and duty 389 s at tt in the
+       whole sign-off run, which took 12.6 minutes on 8 cores. The logic stays at transistor level in
+       every bench, and d_cosim is not needed.
+     - The wall time of each bench at tt, in the datasheet's section on bench run times.
    * - R14
      - serious
      - bias_ref took the raw en pin while the fast window started from en_a. With en raised just before a

@@ -25,7 +25,30 @@ Schematic only: no block is drawn yet, so nothing below comes from an extracted 
 not exist yet. Each figure is the worst over the corners tt, ss_cold, ss_hot and ff_cold, from
 `signoff run signoff/lna.toml` on this commit unless the row names another run.
 
-RESULTS_TABLE
+| row | limit | worst | where | typical (tt) |
+|---|---|---|---|---|
+| High-mode S21 at 2.4 GHz | at least 10 dB | 15.85 dB | ss_cold | 16.87 dB |
+| High-mode NF at 2.4 GHz, estimated from `.noise` | at most 5.5 dB | 4.60 dB | ss_hot | 3.66 dB |
+| S11 over 2.4 to 2.5 GHz, high mode | at most -6 dB | -10.87 dB | ff_cold | -11.17 dB |
+| S11 over 2.4 to 2.5 GHz, low mode | at most -6 dB | -9.11 dB | ss_cold | -9.53 dB |
+| Low-mode S21 at 2.4 GHz | at least 3 dB | 7.82 dB | ss_cold | 9.33 dB |
+| Supply power, high mode, both rails | at most 17 mW | 9.81 mW | tt | 9.81 mW |
+| Supply power, low mode, both rails | at most 7.6 mW | 4.37 mW | tt | 4.37 mW |
+| Settling after enable, from the pin | at most 300 ns | 184 ns | ss_cold | 165 ns |
+| Settling after a mode change, from the pin | at most 300 ns | 182 ns | ss_cold | 165 ns |
+| Least Rollett K, 0.1 to 10 GHz, high / low mode | above 1 | 16.9 / 78.0 | ff_cold | 18.4 / 92.5 |
+| Greatest \|Delta\|, 0.1 to 10 GHz, high / low mode | below 1 | 0.948 / 0.924 | ff_cold | 0.926 / 0.890 |
+| Reference start-up, current over a copy at its operating point | 0.95 to 1.05 | 1.000 | every corner | 1.000 |
+| Gain through a whole burst with the logic acting (duty) | at least 10 dB | 16.86 dB | tt only | 16.86 dB |
+| Gain after settling with the logic acting (settle_en) | at least 10 dB | 15.78 dB | ss_cold | 16.86 dB |
+| S21 over 20 mismatch samples, high / low mode | at least 10 / 3 dB | 14.80 / 6.62 dB | tt | |
+| Power over 20 mismatch samples, high / low mode | at most 17 / 7.6 mW | 11.33 / 5.07 mW | tt | |
+| Power-down current at 85 C, both rails (stretch) | at most 1 uA | 0.010 uA | ff_cold at 85 C | 0.004 uA |
+| IIP3, high mode (stretch) | at least -10 dBm | not measured | | the model is not built yet |
+
+The power-down row comes from `signoff sim signoff/lna.toml pd --corner C` at ss_hot, ff_cold and tt,
+because the bench was corrected after the whole run (see `doc/failures/pd_relaxation.md`). The whole run
+took 12.6 minutes on 8 cores (75 CPU minutes).
 
 Rows not met or not built yet are listed in `signoff/pending`, with the reason for each.
 

@@ -67,7 +67,7 @@ periods after en falls, and may stop after that.
 | lna_core | M1a 360 um and M1b 640 um with half-width cascodes, Cin 4 pF, Rb 5 kohm with its fast bypass, 2 pF bypasses on vca and vcb | 3.5, 1.3, 0 mA |
 | out_follower | 200 um nfet follower, 200 um sink at l = 0.5, Cout 8 pF | 2.0, 1.0, 0 mA |
 | bias_ref | beta multiplier, start-up, power-down clamps | 31 uA |
-| mode_mirror | cascoded replica of M1a for vg, replica legs for vca and vcb, vbf for 2 or 1 mA, fast-charge legs | about 0.13 mA |
+| mode_mirror | cascoded replica of M1a for vg, replica legs for vca and vcb, vbf for 2 or 1 mA, fast-charge legs, pgate kick | 0.17, 0.11, 0 mA |
 | lna_ctrl | 41 sky130_fd_sc_hd cells (12 flops), see the control logic page | about 5 uA clocked |
 
 The core runs at 3.5 mA in high mode, not the 2.5 mA of the first budget. At 2.5 mA the noise figure at
@@ -81,5 +81,39 @@ After reset, or with en low, en_a, hi_a, fast and rdy are 0 and every bias node 
 mode pass two-flop synchronisers, and en_a and hi_a come from the second flop. bias_ref starts from en_a,
 so the reference and the fast window always start together. fast is high for two clk periods from the
 edge at which en_a rises or hi_a changes. It bypasses Rb and adds four times each bias leg's current into a
-replica four times wider, so each node is driven hard but aims at its final voltage. rdy falls within a
+replica four times wider, so each node is driven hard but aims at its final voltage. While fast is high
+the mirror's pmos gate is also pulled to its value by a resistor, because from iref alone it took 70 ns
+at ss_cold and wasted the fast window. rdy falls within a
 gate delay of a pin change and rises ten periods after the last change of en_a or hi_a.
+
+## Performance
+
+The table of results, with the worst corner of every row, is at the top of the README. It comes from
+the whole sign-off run on the schematic. The plots below come from `make tt` and `make plots` (schematic,
+tt, no mismatch).
+
+![S-parameters at tt](plots/sparameters_tt.png)
+
+The input match is broad because the coil loss keeps the input Q near 1. Low mode resonates a little
+lower than high mode, because stage B's triode gate capacitance stays on the input.
+
+![Gain envelope of settle_en at tt](plots/settle_en_tt.png)
+
+Each burst starts with every bias node at a rail. About 61 ns after the pin, en_a and fast rise, and the
+gain comes within 1 dB of its static value some 100 ns later. At ss_cold the same takes about 120 ns,
+which leaves the slowest settling at 184 ns against the limit of 300 ns.
+
+## Bench run times
+
+Wall time of each bench at tt, from the whole sign-off run on 8 cores, in which up to eight simulations
+share the machine. The whole run took 12.6 minutes (75 CPU minutes), and `make test` about 10 s more.
+
+| bench | runs in the whole sign-off | wall time at tt |
+|---|---|---|
+| settle_en (1.65 us of 2.4 GHz tone with the logic as 522 transistors) | 4 corners | 423 s |
+| settle_mode (1.25 us) | 4 corners | 303 s |
+| duty (1.45 us, tt only) | 1 | 389 s |
+| power (1.6 us, no tone) | tt and 20 mismatch samples | 40 s |
+| startup, pd, sp_high, sp_low, noise | 4 corners, sp also 20 samples | 5 s or less each |
+
+Every bench keeps the logic at transistor level, so no run goes through d_cosim.

@@ -79,7 +79,7 @@ ac lin 1 2.4e9 2.4e9
 let s21_now = db(2 * v(out) / v(src))
 set s21_low = "$&s21_now"
 * circuit back in its start state
-tran 10p 1800n 0 10p
+tran 16p 1800n 0 16p
 wrdata settle.txt v(src) v(out)
 echo "high 200e-9 1000e-9 $s21_high" > segments.txt
 echo "low 1000e-9 1800e-9 $s21_low" >> segments.txt
@@ -87,9 +87,12 @@ echo "low 1000e-9 1800e-9 $s21_low" >> segments.txt
 
 A `let` vector belongs to the plot of its analysis and is out of reach once the next analysis has run,
 so the static gain is carried across in a `set` variable. `echo` writes it with six significant digits.
-The transient's maximum step should be at most a fiftieth of the RF period (8 ps at 2.4 GHz), because
-we resample each period linearly. At that step an amplitude reads about 0.01 dB low, and the error grows
-with the square of the step.
+We resample each period linearly, so the transient's maximum step sets a small amplitude error that
+grows with the square of the step. At a fiftieth of the RF period (8 ps at 2.4 GHz) an amplitude reads
+about 0.01 dB low. The LNA's benches use 16 ps to halve their run time. On settle_en at tt (schematic,
+`signoff sim` with 8 ps and with 16 ps) the two steps gave settle_ns of 135.75 and 165.92 ns against
+134.92 and 165.08 ns, and final gaps within 0.04 dB of each other, far inside the 1 dB band and the
+0.3 dB rule.
 
 Each line of the segments file holds four fields:
 
