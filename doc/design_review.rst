@@ -96,8 +96,8 @@ otherwise. Rows that are not covered yet name their line in ``signoff/pending``.
    * - R13
      - minor until timed
      - Transients with a 2.4 GHz tone and about 500 logic transistors might take 10 to 30 CPU minutes.
-     - Timed. With a 16 ps step, settle_en took 423 s, settle_mode 303 s and duty 389 s at tt in the
-       whole sign-off run, which took 12.6 minutes on 8 cores. The logic stays at transistor level in
+     - Timed. With a 16 ps step, settle_en took 376 s, settle_mode 272 s and duty 350 s at tt in the
+       CI run of the whole sign-off, which took 11.6 minutes on 8 cores. The logic stays at transistor level in
        every bench, and d_cosim is not needed.
      - The wall time of each bench at tt, in the datasheet's section on bench run times.
    * - R14

@@ -23,7 +23,7 @@ The design is described in `doc/datasheet.md`, the control logic in `doc/ctrl.md
 
 Schematic only: no block is drawn yet, so nothing below comes from an extracted layout, and the model does
 not exist yet. Each figure is the worst over the corners tt, ss_cold, ss_hot and ff_cold, from
-`signoff run signoff/lna.toml` on this commit unless the row names another run.
+`signoff run signoff/lna.toml` in CI on this commit.
 
 | row | limit | worst | where | typical (tt) |
 |---|---|---|---|---|
@@ -43,12 +43,10 @@ not exist yet. Each figure is the worst over the corners tt, ss_cold, ss_hot and
 | Gain after settling with the logic acting (settle_en) | at least 10 dB | 15.78 dB | ss_cold | 16.86 dB |
 | S21 over 20 mismatch samples, high / low mode | at least 10 / 3 dB | 14.80 / 6.62 dB | tt | |
 | Power over 20 mismatch samples, high / low mode | at most 17 / 7.6 mW | 11.33 / 5.07 mW | tt | |
-| Power-down current at 85 C, both rails (stretch) | at most 1 uA | 0.010 uA | ff_cold at 85 C | 0.004 uA |
+| Power-down current at 85 C, both rails (stretch) | at most 1 uA | 0.0096 uA | ff_cold at 85 C | 0.0040 uA |
 | IIP3, high mode (stretch) | at least -10 dBm | not measured | | the model is not built yet |
 
-The power-down row comes from `signoff sim signoff/lna.toml pd --corner C` at ss_hot, ff_cold and tt,
-because the bench was corrected after the whole run (see `doc/failures/pd_relaxation.md`). The whole run
-took 12.6 minutes on 8 cores (75 CPU minutes).
+The whole CI run, `make test` included, took 11.6 minutes on 8 cores (71 CPU minutes).
 
 Rows not met or not built yet are listed in `signoff/pending`, with the reason for each.
 
