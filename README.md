@@ -16,14 +16,14 @@ SystemVerilog synthesised onto sky130_fd_sc_hd, and the coils are lumped models 
 ```
 
 The design is described in `doc/datasheet.md`, the control logic in `doc/ctrl.md`, the reference in
-`doc/bias_ref.md`, the measurements in `doc/measurements.md` and the review of the plan in
+`doc/bias_ref.md`, the measurements in `doc/measurements.md` and the design review in
 `doc/design_review.rst`.
 
 ## Results
 
 Schematic only: no block is drawn yet, so nothing below comes from an extracted layout, and the model does
 not exist yet. Each figure is the worst over the corners tt, ss_cold, ss_hot and ff_cold, from
-`signoff run signoff/lna.toml` in CI on this commit.
+`signoff run signoff/lna.toml` in the CI run of commit f6ef001 (the circuits and benches are unchanged since).
 
 | row | limit | worst | where | typical (tt) |
 |---|---|---|---|---|
