@@ -5,16 +5,9 @@
 .include $ROOT/benches/static_copy.inc
 
 .param tck=31.25n
+.include $ROOT/benches/clock.inc
 vdda vdda 0 {vdd}
 vddd vddd 0 {vddd}
-
-* Clock
-* A sine squared up by a kit buffer gives real edges with no source
-* breakpoints. ngspice stopped with "timestep too small" at the breakpoints
-* of a pulse clock in some mismatch samples.
-vclk clks 0 sin({vddd/2} {vddd/2} {1/tck} 0 0 0)
-rclk clks clkin 50
-xclkbuf clkin 0 0 vddd vddd clk sky130_fd_sc_hd__buf_2
 
 * Reset and pins
 * One burst: enable into high, change to low and back, then disable. Each

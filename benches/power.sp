@@ -4,13 +4,9 @@
 .include $ROOT/blocks/lna_top.spice
 
 .param tck=31.25n
+.include $ROOT/benches/clock.inc
 vdda vdda 0 {vdd}
 vddd vddd 0 {vddd}
-
-* Clock, squared up from a sine by a kit buffer
-vclk clks 0 sin({vddd/2} {vddd/2} {1/tck} 0 0 0)
-rclk clks clkin 50
-xclkbuf clkin 0 0 vddd vddd clk sky130_fd_sc_hd__buf_2
 
 vrst rsts 0 pwl(0 0 20n 0 20.1n {vddd})
 rrst rsts rst_n 50

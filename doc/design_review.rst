@@ -5,8 +5,7 @@ The architecture of the LNA was checked by hand calculation in independent readi
 specification and the architecture to go on, and that worked concrete cases through it. Each fault
 that a reading could show is listed here with the way the design answers it and the run or test that
 covers it now. A second reading later added R14 and R15. Figures
-named here come from schematic runs of ``signoff sim`` at the corner given, unless the row says
-otherwise. Rows that are not covered yet name their line in ``signoff/pending``.
+named here are schematic, from the CI run of the whole sign-off unless the row names another run. Rows that are not covered yet name their line in ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -22,7 +21,7 @@ otherwise. Rows that are not covered yet name their line in ``signoff/pending``.
      - The gain budget used Gm_eff = omega_T / (2 omega Rs), which assumes Re(Zin) = 50 ohm while the
        plan asked for 60 to 90 ohm. With constant-gm bias losing about 1.5 dB at the res-high corners,
        S21 came to 7 to 9 dB in high mode and under 3 dB in low mode.
-     - Gm_eff = (omega_T / omega) / (Rs + Re Zin). Rd was raised to about 620 ohm and the core to 3.5 mA
+     - Gm_eff = (omega_T / omega) / (Rs + Re Zin). Rd was raised to about 620 ohm and the core to 3.3 mA
        so that the slow corners keep their margin.
      - Rows s21_high and s21_low at every corner (sp_high, sp_low). Lowest seen: 15.6 dB high and
        7.5 dB low at ss_cold.

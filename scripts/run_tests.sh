@@ -13,8 +13,8 @@ python3 -m unittest discover -s tests -p 'test_*.py' -v >"$log" 2>&1 || status=1
 cat "$log"
 ran=$(sed -n 's/^Ran \([0-9]*\) tests\{0,1\} in.*/\1/p' "$log")
 bad=$(grep -Eo '(failures|errors)=[0-9]+' "$log" | awk -F= '{ sum += $2 } END { print sum + 0 }')
-if [ -z "$ran" ]; then
-    echo "unittest printed no count"
+if [ -z "$ran" ] || [ "$ran" -eq 0 ]; then
+    echo "unittest ran no test"
     failed=$((failed + 1))
     status=1
 else

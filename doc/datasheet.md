@@ -64,13 +64,15 @@ periods after en falls, and may stop after that.
 
 | block | contents | current at tt (high, low, off) |
 |---|---|---|
-| lna_core | M1a 360 um and M1b 640 um with half-width cascodes, Cin 4 pF, Rb 5 kohm with its fast bypass, 2 pF bypasses on vca and vcb | 3.5, 1.3, 0 mA |
-| out_follower | 200 um nfet follower, 200 um sink at l = 0.5, Cout 8 pF | 2.0, 1.0, 0 mA |
-| bias_ref | beta multiplier, start-up, power-down clamps | 31 uA |
-| mode_mirror | cascoded replica of M1a for vg, replica legs for vca and vcb, vbf for 2 or 1 mA, fast-charge legs, pgate kick | 0.17, 0.11, 0 mA |
-| lna_ctrl | 41 sky130_fd_sc_hd cells (12 flops), see the control logic page | about 5 uA clocked |
+| lna_core | M1a 360 um and M1b 640 um with half-width cascodes, Cin 4 pF, Rb 5 kohm with its fast bypass, 2 pF bypasses on vca and vcb | 3.28, 1.27, 0 mA |
+| out_follower | 200 um nfet follower, 200 um sink at l = 0.5, Cout 8 pF | 1.97, 1.02, 0 mA |
+| bias_ref | beta multiplier, start-up, power-down clamps | with mode_mirror: 0.20, 0.14, 0 mA |
+| mode_mirror | cascoded replica of M1a for vg, replica legs for vca and vcb, vbf for 2 or 1 mA, fast-charge legs, pgate kick | with bias_ref, above |
+| lna_ctrl | 41 sky130_fd_sc_hd cells (12 flops), see the control logic page | 5.2 uA clocked |
 
-The core runs at 3.5 mA in high mode, not the 2.5 mA of the first budget. At 2.5 mA the noise figure at
+The analog currents come from an operating point of the sp_high and sp_low decks at tt (schematic,
+ngspice `op` run by hand in their `signoff sim` run folders, outside CI), and lna_ctrl's from the power
+bench at tt in the CI run. The core runs at 3.3 mA in high mode, not the 2.5 mA of the first budget. At 2.5 mA the noise figure at
 ss_hot came within 0.2 dB of its limit, and the extra 1 mA costs 1.8 mW against a limit of 17 mW. Stage A
 runs at the same current density in both modes, so vg does not move with the mode, and a mode change moves
 only vcb.
