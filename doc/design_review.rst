@@ -95,8 +95,8 @@ named here are schematic, from the CI run of the whole sign-off unless the row n
    * - R13
      - minor until timed
      - Transients with a 2.4 GHz tone and about 500 logic transistors might take 10 to 30 CPU minutes.
-     - Timed. With a 16 ps step, settle_en took 376 s, settle_mode 272 s and duty 350 s at tt in the
-       CI run of the whole sign-off, which took 11.6 minutes on 8 cores. The logic stays at transistor level in
+     - Timed. With a 16 ps step, settle_en took 319 s, settle_mode 243 s and duty 263 s at tt in the
+       CI run of the whole sign-off, which took 9.2 minutes on 8 cores. The logic stays at transistor level in
        every bench, and d_cosim is not needed.
      - The wall time of each bench at tt, in the datasheet's section on bench run times.
    * - R14

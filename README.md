@@ -23,7 +23,7 @@ The design is described in `doc/datasheet.md`, the control logic in `doc/ctrl.md
 
 Schematic only: no block is drawn yet, so nothing below comes from an extracted layout, and the model does
 not exist yet. Each figure is the worst over the corners tt, ss_cold, ss_hot and ff_cold, from
-`signoff run signoff/lna.toml` in the CI run of commit f6ef001 (the circuits and benches are unchanged since).
+`signoff run signoff/lna.toml` in the CI run of commit 78e402b.
 
 | row | limit | worst | where | typical (tt) |
 |---|---|---|---|---|
@@ -46,7 +46,8 @@ not exist yet. Each figure is the worst over the corners tt, ss_cold, ss_hot and
 | Power-down current at 85 C, both rails (stretch) | at most 1 uA | 0.0096 uA | ff_cold at 85 C | 0.0040 uA |
 | IIP3, high mode (stretch) | at least -10 dBm | not measured | | the model is not built yet |
 
-The whole CI run, `make test` included, took 11.6 minutes on 8 cores (71 CPU minutes).
+The whole CI run, `make test` included, took 9.2 minutes on 8 cores (58 CPU minutes). An earlier CI run
+of the same circuits (commit f6ef001) gave the same figures to the last digit in 11.6 minutes.
 
 Rows not met or not built yet are listed in `signoff/pending`, with the reason for each.
 

@@ -108,15 +108,16 @@ which leaves the slowest settling at 184 ns against the limit of 300 ns.
 ## Bench run times
 
 Wall time of each bench at tt, from the CI run of the whole sign-off on 8 cores, in which up to eight
-simulations share the machine. The whole CI run took 11.6 minutes (71 CPU minutes), `make test` included.
+simulations share the machine (commit 78e402b). The whole CI run took 9.2 minutes (58 CPU minutes),
+`make test` included. Run times vary with the load, and an earlier run of the same benches took 11.6 minutes.
 
 | bench | runs in the whole sign-off | wall time at tt |
 |---|---|---|
-| settle_en (1.65 us of 2.4 GHz tone with the logic as 522 transistors) | 4 corners | 376 s |
-| settle_mode (1.25 us) | 4 corners | 272 s |
-| duty (1.45 us, tt only) | 1 | 350 s |
+| settle_en (1.65 us of 2.4 GHz tone with the logic as 522 transistors) | 4 corners | 319 s |
+| settle_mode (1.25 us) | 4 corners | 243 s |
+| duty (1.45 us, tt only) | 1 | 263 s |
 | power (1.6 us, no tone) | tt and 20 mismatch samples | 46 s |
-| pd (0.4 us clocked, then 20 us stopped) | 4 corners at 85 C | 6 s |
+| pd (0.4 us clocked, then 20 us stopped) | 4 corners at 85 C | 5 s |
 | startup, sp_high, sp_low, noise | 4 corners, sp also 20 samples | 3 s or less each |
 
 Every bench keeps the logic at transistor level, so no run goes through d_cosim.
