@@ -1,6 +1,7 @@
 # Build and test targets of the bamboo-switch LNA
 
 PDK_ROOT ?= /opt/pdk
+comma := ,
 SC_HD := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd
 
 # lna_ctrl
@@ -9,11 +10,11 @@ CTRL_PORTS := clk rst_n en mode en_a hi_a fast rdy vddd vss
 CTRL_GATES := $(CTRL_BUILD)/lna_ctrl_gates.v $(CTRL_BUILD)/lna_ctrl.json
 CTRL_CELL_MODELS := $(SC_HD)/verilog/primitives.v $(SC_HD)/verilog/sky130_fd_sc_hd.v
 
-.PHONY: all test tt plots signoff ctrl test-ctrl test-ctrl-rtl test-ctrl-gates ctrl-slice ctrl-cosim ctrl-cosim-slice clean
+.PHONY: all test tt plots signoff layout crossings mc ctrl test-ctrl test-ctrl-rtl test-ctrl-gates ctrl-slice ctrl-cosim ctrl-cosim-slice clean
 
 BENCHES := sp_high sp_low noise power startup settle_en settle_mode duty pd
 
-all: ctrl
+all: ctrl layout
 
 # Own tests: measurement code and the control logic's directed test
 test: ctrl
@@ -24,6 +25,21 @@ tt: ctrl
 	signoff sim signoff/lna.toml $(BENCHES) --corner tt --samples 0 --out build/tt
 	cat build/tt/spec/table.md
 
+# Crossings of the ranges, outside CI (doc/crossings.md records them)
+CROSSINGS := ss_cold_hv ff_hot_lv ss_rclow_cold ff_rchigh_cold tt_analog_high tt_analog_low
+CROSSING_BENCHES := sp_high sp_low noise startup settle_en settle_mode power pd
+
+crossings: ctrl layout
+	signoff sim sweeps/crossings.toml $(CROSSING_BENCHES) --corner $(subst $(eval) ,$(comma),$(CROSSINGS)) \
+		--samples 0 --out build/crossings
+	cat build/crossings/spec/table.md
+
+# Long mismatch runs at tt, outside CI (the datasheet records them)
+mc: ctrl layout
+	signoff sim signoff/lna.toml sp_high sp_low power --corner tt --samples 200 --out build/mc200
+	signoff sim sweeps/mismatch.toml settle_en --corner tt --samples 10 --out build/mc_settle
+	cat build/mc200/spec/table.md build/mc_settle/spec/table.md
+
 # Datasheet plots from the tt runs (needs Matplotlib)
 plots:
 	python3 scripts/plots.py --runs build/tt --out doc/plots
@@ -33,6 +49,19 @@ signoff: ctrl
 	signoff run signoff/lna.toml
 
 ctrl: $(CTRL_BUILD)/lna_ctrl.spice
+
+# Drawn blocks
+# Each script draws its block from the kit's device generators and writes build/layout/BLOCK.gds.
+LAYOUT_BLOCKS := lna_core bias_ref mode_mirror
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+
+layout: $(foreach block,$(LAYOUT_BLOCKS),$(if $(wildcard layout/$(block).tcl),build/layout/$(block).gds))
+
+build/layout/%.gds: layout/%.tcl
+	mkdir -p build/layout
+	rm -f $@
+	magic -dnull -noconsole -rcfile $(MAGICRC) $< > build/layout/$*.log 2>&1 < /dev/null
+	test -s $@ || { tail -n 20 build/layout/$*.log; exit 1; }
 
 # abc hangs under a long TMPDIR, so yosys gets /tmp
 $(CTRL_GATES) &: rtl/lna_ctrl.sv rtl/lna_ctrl.tcl

@@ -8,9 +8,12 @@ xmir iref en_a hi_a fast vg vca vcb vbf vdda vss mode_mirror
 
 * Signal path
 * Lg and the input devices resonate near 2.4 GHz in high mode and 2.3 GHz in low.
-xlg rf_in in coil l=4.5n
+* Lg 3.9 nH and Ls 0.9 nH suit the drawn core, whose wiring adds about 190 fF
+* on g. With the schematic's 4.5 and 0.6 nH, the extracted core left low mode's
+* S11 at -6.7 dB and the noise figure at ss_hot at 5.05 dB.
+xlg rf_in in coil l=3.9n
 xcore in s d vg vca vcb fast vss lna_core
-xls s vss coil l=0.6n
+xls s vss coil l=0.9n
 * Ld tunes d, with the cascode drains and the follower gate, to about 2.5 GHz.
 xld vdda d coil l=7.5n
 * Rd (about 620 ohm) sets the core gain and keeps the follower's gate source

@@ -6,7 +6,7 @@
 xmf vdda in o vss sky130_fd_pr__nfet_01v8 w=200 l=0.15 nf=40 ad=29 as=30.45 pd=211.6 ps=222.2
 
 * Current sink
-* l = 0.5 for output resistance; mirrors a 2 um diode in mode_mirror at 100:1.
+* l = 0.5 for output resistance. Mirrors the 5 um vbf diode of mode_mirror at 40:1.
 xms o vbf vss vss sky130_fd_pr__nfet_01v8 w=200 l=0.5 nf=40 ad=29 as=30.45 pd=211.6 ps=222.2
 
 * Output DC block
