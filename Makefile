@@ -10,11 +10,11 @@ CTRL_PORTS := clk rst_n en mode en_a hi_a fast rdy vddd vss
 CTRL_GATES := $(CTRL_BUILD)/lna_ctrl_gates.v $(CTRL_BUILD)/lna_ctrl.json
 CTRL_CELL_MODELS := $(SC_HD)/verilog/primitives.v $(SC_HD)/verilog/sky130_fd_sc_hd.v
 
-.PHONY: all test tt plots signoff layout crossings mc ctrl test-ctrl test-ctrl-rtl test-ctrl-gates ctrl-slice ctrl-cosim ctrl-cosim-slice clean
+.PHONY: all test tt plots signoff layout extract crossings mc ctrl test-ctrl test-ctrl-rtl test-ctrl-gates ctrl-slice ctrl-cosim ctrl-cosim-slice clean
 
 BENCHES := sp_high sp_low noise power startup settle_en settle_mode duty pd
 
-all: ctrl layout
+all: ctrl layout extract
 
 # Own tests: measurement code and the control logic's directed test
 test: ctrl
@@ -55,13 +55,24 @@ ctrl: $(CTRL_BUILD)/lna_ctrl.spice
 LAYOUT_BLOCKS := lna_core bias_ref mode_mirror
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-layout: $(foreach block,$(LAYOUT_BLOCKS),$(if $(wildcard layout/$(block).tcl),build/layout/$(block).gds))
+layout: $(LAYOUT_BLOCKS:%=build/layout/%.gds)
 
 build/layout/%.gds: layout/%.tcl
 	mkdir -p build/layout
 	rm -f $@
 	magic -dnull -noconsole -rcfile $(MAGICRC) $< > build/layout/$*.log 2>&1 < /dev/null
 	test -s $@ || { tail -n 20 build/layout/$*.log; exit 1; }
+
+# Extracted netlists for the whole LNA's benches
+# signoff extract writes Magic's netlist with one device a finger, which runs the transients several
+# times slower. merge_fingers.py folds each device's fingers into one line (m, with the finger width
+# kept), and signoff/lna.toml simulates that netlist, which signoff matches against the schematic.
+extract: $(LAYOUT_BLOCKS:%=build/merged/%.spice)
+
+build/merged/%.spice: build/layout/%.gds blocks/%.spice signoff/%.toml scripts/merge_fingers.py
+	mkdir -p build/merged
+	signoff extract signoff/$*.toml $*
+	python3 scripts/merge_fingers.py build/extracted/$*.spice $@
 
 # abc hangs under a long TMPDIR, so yosys gets /tmp
 $(CTRL_GATES) &: rtl/lna_ctrl.sv rtl/lna_ctrl.tcl
