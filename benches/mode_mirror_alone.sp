@@ -1,5 +1,4 @@
 * mode_mirror alone: bias nodes with fast high against fast low, both modes, from a 10 uA reference
-* Each copy has its own reference source and its nodes carry the next stage's gate load.
 vdda vdda 0 {vdd}
 ven en 0 {vdd}
 vhi hi 0 {vdd}
@@ -9,11 +8,13 @@ vf0 f0 0 0
 
 * copies: high, high+fast, low, low+fast
 iref0 vdda i0 10u
-xm0 i0 en hi f0 g0 a0 b0 v0 vdda 0 mode_mirror
+vdda0 vdda0 0 {vdd}
+xm0 i0 en hi f0 g0 a0 b0 v0 vdda0 0 mode_mirror
 iref1 vdda i1 10u
 xm1 i1 en hi f1 g1 a1 b1 v1 vdda 0 mode_mirror
 iref2 vdda i2 10u
-xm2 i2 en lo f0 g2 a2 b2 v2 vdda 0 mode_mirror
+vdda2 vdda2 0 {vdd}
+xm2 i2 en lo f0 g2 a2 b2 v2 vdda2 0 mode_mirror
 iref3 vdda i3 10u
 xm3 i3 en lo f1 g3 a3 b3 v3 vdda 0 mode_mirror
 
@@ -41,5 +42,11 @@ echo "vcb_mv = $&vcb_mv"
 echo "vcb_low_mv = $&vcb_low_mv"
 echo "vbf_high_mv = $&vbf_high_mv"
 echo "vbf_low_mv = $&vbf_low_mv"
+
+* supply current of the mirror itself, the reference input apart
+let mirror_high_ua = -1e6 * i(vdda0)
+let mirror_low_ua = -1e6 * i(vdda2)
+echo "mirror_high_ua = $&mirror_high_ua"
+echo "mirror_low_ua = $&mirror_low_ua"
 .endc
 .end

@@ -27,7 +27,7 @@ xload_static load_static load_static 0 0 sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16
 .option method=gear
 
 .control
-save v(vburst) v(en_burst) i(vsense_ramp) i(vsense_burst) i(vsense_static)
+save v(vburst) v(en_burst) i(vsense_ramp) i(vsense_burst) i(vsense_static) i(vstatic)
 tran 0.1n 3u 0 0.2n
 
 * final currents, long after both start-ups
@@ -40,6 +40,11 @@ echo "iref_ratio = $&ratio_ramp"
 echo "iref_ratio = $&ratio_burst"
 let iref_ua = istatic * 1e6
 echo "iref_ua = $&iref_ua"
+
+* supply current of the running copy, iref included
+meas tran isupply avg i(vstatic) from=2.5u to=3u
+let bias_ref_ua = -1e6 * isupply
+echo "bias_ref_ua = $&bias_ref_ua"
 
 * Start-up time runs from en's mid-rail crossing to the last sample outside 5% of the
 * final current. Both are taken from the vectors rather than with meas, so a start-up
