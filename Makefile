@@ -119,3 +119,11 @@ ctrl-cosim-slice: $(CTRL_BUILD)/lna_ctrl_cosim.vvp
 
 clean:
 	rm -rf build
+
+# Enable edge over one clk period, schematic, outside CI (doc/measurements.md records it)
+EDGE_PHASES := 0n 2n 6n 10n 14n 18n 22n 26.25n 30.25n
+
+.PHONY: edge-sweep
+edge-sweep: ctrl
+	signoff sim sweeps/edge_phase.toml edge_phase --corner tt,ss_cold --schematic --samples 0 -j 4 \
+		--at phase=$(subst $(eval) ,$(comma),$(EDGE_PHASES)) --out build/edge_sweep

@@ -16,8 +16,7 @@ vcke ckes 0 {vddd}
 rcke ckes cke 50
 xclkgate clkin cke 0 0 vddd vddd clk sky130_fd_sc_hd__and2_1
 
-vrst rsts 0 pwl(0 0 20n 0 20.1n {vddd})
-rrst rsts rst_n 50
+.include $ROOT/benches/pins.inc
 ven ens 0 0
 ren ens en 50
 vmode modes 0 {vddd}

@@ -1,11 +1,9 @@
-* Static copy of the analog circuit for the settling benches
-* The same lna_analog held in each mode by ideal levels gives the small-signal
-* S21 that each transient segment must settle to. Its supply is dropped before
-* the transient, so it draws nothing then.
-vsdd sdd 0 {vdd}
-vshi shi 0 {vdd}
-vsfast sfast 0 0
-vstat ssrc 0 dc 0 ac 1
-rstat ssrc sin 50
-rsout sout 0 50
-xstat sin sout sdd shi sfast sdd 0 lna_analog
+* Static reference for the settling benches
+* For the ac runs the deck holds the DUT's own en_a and hi_a at vddd through
+* 10 mohm, over the logic's output buffers. That gives the small-signal S21
+* that each transient segment must settle to. The deck opens both links
+* (1e12 ohm) before the transient. A separate copy of lna_analog gave the same
+* S21 but took nearly a fifth of every transient's run time.
+vhold hold 0 {vddd}
+rhold_en hold xdut.en_a 0.01
+rhold_hi hold xdut.hi_a 0.01

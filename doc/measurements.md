@@ -183,3 +183,107 @@ thread, and those that run ngspice fail when ngspice is not on the path.
 
 Every subcommand is also run on missing, empty, header-only, garbled and non-finite files, on sweeps
 that miss the band or the spot frequency, and on malformed segment files, and each must fail.
+
+## Transient bench drive and time step
+
+The transient benches (settle_en, settle_mode, duty, power, pd and edge_phase) run the whole LNA with
+lna_ctrl as kit cells. Every pin is driven the way clk is. A smooth step feeds a sky130_fd_sc_hd__buf_2
+through 50 ohm, and the buffer drives the pin with real edges. The step is a tanh with the slope of the
+clk sine at its crossing (`rising()` in `benches/pins.inc`), so the pin buffer delays its edge about as
+much as the clk buffer delays clk. At tt a pin crosses mid-rail about 30 ps after its source time and clk
+about 150 ps after its sine, so an edge placed 2 ns after a clk edge reaches the pin 1.88 ns after clk.
+The pin buffers sit on their own rail (`vpin`), so their current is not counted in vddd.
+
+No source in these benches has a breakpoint. The benches used to drive the pins from PWL sources, and
+settle_en then stopped with "Timestep too small" at some enable times and ran through at others. After
+each source corner ngspice restarts with a tenth of the maximum step and then runs at the maximum step,
+so the time points lie on a lattice tied to that corner. A later corner a round number of ns away can
+fall on that lattice to within rounding. With the first enable at 57.5 ns (16 ps step, tt, schematic
+of commit b366b35) the last time point landed 2.0e-21 s short of the corner, and the step left to reach
+it did not converge. The edge at 59.5 ns, on the same lattice, failed the same way, and the one at
+58.5 ns ran through. A 15 ps step, which moves the lattice, ran through at 57.5 ns. The Gear method and a
+1 ns edge failed exactly as before.
+
+The settling decks take the static S21 of each mode from the DUT itself. For the `ac` runs,
+`benches/static_copy.inc` holds the DUT's en_a and hi_a at vddd through 10 mohm, over the logic's output
+buffers (hi_a is released for low mode), and the deck opens both links (1e12 ohm) before the transient.
+This gives the S21 of a separate copy of lna_analog to within 0.0001 dB (15.915 and 8.6469 dB at tt,
+14.858 and 6.9958 dB at ss_cold, schematic), and the transient no longer carries the copy, which took
+nearly a fifth of its run time. The settling, duty, power and edge_phase decks also use KLU
+(`.option klu`), which gives the same time points and about 18% less run time.
+
+### Time step
+
+The settling benches run with a 20 ps maximum step and power with 200 ps. With the trapezoidal rule a
+tone of frequency f sees the circuit as if at (1 / (pi h)) tan(pi f h), which is 2.4117 GHz at
+h = 16 ps and 2.4184 GHz at 20 ps. The gains therefore read high by an amount that grows with the square
+of the step, and low mode moves the most. We compared each deck at 16 and 20 ps on the same circuit
+(`signoff sim signoff/lna.toml BENCH --corner tt,ss_cold --schematic --samples 0`, with the step
+changed in a copy of the deck, blocks of commit 603aaaf):
+
+| bench | corner | settle_ns, 16 ps | settle_ns, 20 ps | gain_high_db, 16 / 20 ps | gain_low_db, 16 / 20 ps |
+|---|---|---|---|---|---|
+| settle_en | tt | 78.83 to 123.83 | 78.83 to 123.83 | 15.938 / 15.964 | 8.679 / 8.719 |
+| settle_en | ss_cold | 80.00 to 107.58 | 80.00 to 107.17 | 14.851 / 14.877 | 7.026 / 7.065 |
+| settle_mode | tt | 66.33 to 123.83 | 65.92 to 123.83 | 15.938 / 15.964 | 8.680 / 8.720 |
+| settle_mode | ss_cold | 71.33 to 85.08 | 70.92 to 84.67 | 14.851 / 14.877 | 7.028 / 7.067 |
+| duty | tt | 66.33 to 123.83 | 65.92 to 123.83 | 15.938 / 15.964 | 8.680 / 8.720 |
+
+settle_ns moves by 0.42 ns at most, high-mode gain by 0.026 dB and low-mode gain by 0.040 dB. The
+static S21 from `ac` at 2.4117 and 2.4184 GHz differs by the same 0.026 and 0.039 dB at tt, which
+confirms the cause. A coarser step does not hold low mode within 0.05 dB. On the blocks of commit
+b366b35, settle_en at tt read low-mode gain 0.048 dB above its 16 ps figure at 22 ps, 0.067 dB at 24 ps
+and 0.154 dB at 32 ps.
+
+The power figures at 200 ps are within 0.03% of the earlier deck's at 100 ps (9.743 and 4.420 mW
+before, 9.743 and 4.419 mW now, tt, schematic). The logic current (`logic_high_ua`) converges only at
+steps of 50 ps and less. The flops' edges are resolved differently with each phase of the time grid
+against clk, and at 100 ps the average over a single period alternates between 5.04 and 5.37 uA. At 25
+and 50 ps it reads 5.04 to 5.07 uA in every window. The 100 ps figure of 5.17 to 5.24 uA is that error
+averaged over a few phases, and at 200 ps the figure reads 5.26 to 5.36 uA. The same holds for
+`logic_clocked_ua` in pd at 85 C, whose 1 ns step gave 15.75 uA with the PWL reset and 5.22 uA with the
+buffered one, against 5.22 to 5.29 uA at 50 ps.
+
+### Run time
+
+CPU time of `signoff sim signoff/lna.toml BENCH --corner tt --schematic --samples 0` on this 8-core
+machine, measured with `/usr/bin/time` with four such runs at a time and a load average of 1 to 4:
+
+| bench | simulated | step | CPU time before | CPU time now |
+|---|---|---|---|---|
+| settle_en | 1652 ns, now 1324 ns | 16 ps, now 20 ps | 663 s | 263 s |
+| settle_mode | 1250 ns, now 1081 ns | 16 ps, now 20 ps | 500 s | 212 s |
+| duty | 1450 ns, now 1162 ns | 16 ps, now 20 ps | 596 s | 236 s |
+| power | 1600 ns, now 1094 ns | 100 ps, now 200 ps | 85 s | 30 s |
+| pd | 20.4 us | unchanged | 13 s | 11 s |
+
+With the extracted core, bias and mirror in place of their schematics, the same runs took 299 s
+(settle_en), 236 s (settle_mode), 255 s (duty) and 34 s (power).
+
+Every segment is still at least 360 ns long, so a slow settling still reads its whole segment, and en
+stays low for more than three clk periods between bursts. Each segment starts 2 ns after a rising clk
+edge, except the third enable of settle_en, which comes 5 ns before one.
+
+### Enable edge phase
+
+`make edge-sweep` runs `benches/edge_phase.sp` through `sweeps/edge_phase.toml`. The deck enables the
+LNA into high mode with the en edge `phase` after the rising clk edge at 31.25 ns and measures one
+300 ns segment. The sweep covers nine phases of the 31.25 ns period at tt and ss_cold. The figures below
+are from the schematic, with the blocks of commit 603aaaf:
+
+| phase | edge_ns | settle_ns, tt | gain_high_db, tt | settle_ns, ss_cold | gain_high_db, ss_cold |
+|---|---|---|---|---|---|
+| 0 ns | 31.25 | 94.58 | 15.963 | 77.08 | 14.873 |
+| 2 ns | 33.25 | 123.83 | 15.962 | 106.33 | 14.868 |
+| 6 ns | 37.25 | 119.83 | 15.962 | 102.33 | 14.869 |
+| 10 ns | 41.25 | 115.83 | 15.962 | 98.33 | 14.870 |
+| 14 ns | 45.25 | 111.83 | 15.962 | 94.33 | 14.871 |
+| 18 ns | 49.25 | 107.83 | 15.963 | 90.33 | 14.872 |
+| 22 ns | 53.25 | 103.83 | 15.963 | 86.33 | 14.872 |
+| 26.25 ns | 57.5 | 99.58 | 15.963 | 82.08 | 14.873 |
+| 30.25 ns | 61.5 | 95.58 | 15.963 | 78.08 | 14.873 |
+
+All 18 runs completed, none failed, and they include 57.5 and 61.5 ns, where the PWL pins had stopped.
+From 2 ns on, settle_ns falls by exactly the phase, since en is picked up at the same clk edge. At 0 ns
+the pin leads clk by about 0.12 ns at the flop, so the first flop takes en one edge earlier. The sweep
+took 1305 s of CPU time and 366 s on four cores.
