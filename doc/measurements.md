@@ -89,10 +89,10 @@ A `let` vector belongs to the plot of its analysis and is out of reach once the 
 so the static gain is carried across in a `set` variable. `echo` writes it with six significant digits.
 We resample each period linearly, so the transient's maximum step sets a small amplitude error that
 grows with the square of the step. At a fiftieth of the RF period (8 ps at 2.4 GHz) an amplitude reads
-about 0.01 dB low. The LNA's benches use 16 ps to halve their run time. On settle_en at tt (schematic,
-`signoff sim` with 8 ps and with 16 ps) the two steps gave settle_ns of 135.75 and 165.92 ns against
-134.92 and 165.08 ns, and final gaps within 0.04 dB of each other, far inside the 1 dB band and the
-0.3 dB rule.
+about 0.01 dB low. The first settling decks used 16 ps. On settle_en at tt (schematic, `signoff sim`
+with 8 ps and with 16 ps) the two steps gave settle_ns of 135.75 and 165.92 ns against 134.92 and
+165.08 ns, and final gaps within 0.04 dB of each other, far inside the 1 dB band and the 0.3 dB rule.
+The decks now use 20 ps, checked against 16 ps in the section on the time step below.
 
 Each line of the segments file holds four fields:
 
