@@ -4,8 +4,8 @@ Design review
 The architecture of the LNA was checked by hand calculation in independent readings that had only the
 specification and the architecture to go on, and that worked concrete cases through it. Each fault
 that a reading could show is listed here with the way the design answers it and the run or test that
-covers it now. A second reading later added R14 and R15. Figures
-named here are schematic, from the CI run of the whole sign-off unless the row names another run. Rows that are not covered yet name their line in ``signoff/pending``.
+covers it now. A second reading later added R14 and R15, and the review of the first circuit
+added R16 to R21. Figures named here come from the run that the row names. Rows that are not covered yet name their line in ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -37,7 +37,8 @@ named here are schematic, from the CI run of the whole sign-off unless the row n
      - en_a and hi_a registered after a two-flop synchroniser came three periods (94 ns) after a pin edge.
      - en_a and hi_a are the second flop's outputs, at most 65 ns after the pin.
      - The directed Icarus test of lna_ctrl checks the latency. settle_en and settle_mode place their
-       pin edges 0.5 ns after a clk edge.
+       pin edges 2 ns after a rising clk edge, the longest synchroniser delay, and `make edge-sweep`
+       covers nine phases of the period.
    * - R4
      - serious
      - Every burst starts the bias nodes at a rail, and at ss_cold the constant-gm legs alone needed 180
@@ -95,18 +96,20 @@ named here are schematic, from the CI run of the whole sign-off unless the row n
    * - R13
      - minor until timed
      - Transients with a 2.4 GHz tone and about 500 logic transistors might take 10 to 30 CPU minutes.
-     - Timed. With a 16 ps step, settle_en took 319 s, settle_mode 243 s and duty 263 s at tt in the
-       CI run of the whole sign-off, which took 9.2 minutes on 8 cores. The logic stays at transistor level in
-       every bench, and d_cosim is not needed.
-     - The wall time of each bench at tt, in the datasheet's section on bench run times.
+     - Timed. The first decks took 663 s (settle_en), 500 s (settle_mode) and 596 s (duty) of CPU at tt.
+       Shorter segments, a 20 ps step checked against 16 ps, KLU and the DUT's own static S21 brought
+       them to 263, 212 and 236 s, and the extracted blocks run with their fingers folded (R19). The
+       logic stays at transistor level in every bench, and d_cosim is not needed.
+     - CPU time of each bench in the section on the time step of the measurements page, and of the
+       whole CI in the README.
    * - R14
      - serious
      - bias_ref took the raw en pin while the fast window started from en_a. With en raised just before a
        clk edge the fast window could end before a slow reference was up, so settling depended on the
        clock phase.
      - bias_ref is enabled by en_a, so the reference and the fast window always start together.
-     - settle_en's last enable is placed 0.5 ns before a clk edge, the phase of this case, and is judged
-       by row settle_enable like the others.
+     - settle_en's last enable is placed 5 ns before a clk edge, an early phase, and is judged by row
+       settle_enable like the others. `make edge-sweep` covers nine phases.
    * - R15
      - serious
      - Settling was judged against the mean of a segment's last 50 ns. A gain still recovering with a
@@ -117,3 +120,52 @@ named here are schematic, from the CI run of the whole sign-off unless the row n
        whole length.
      - Known-answer test of the settle measurement with that recovery (whole length printed, 222 ns
        rejected).
+   * - R16
+     - serious
+     - At ss_cold the fast window aimed the bias nodes low (vg and vbf about 27 mV, vca and vcb 10 mV),
+       so the gain was about 12 dB against a final 15.8 dB when fast fell, and the fall of fast lifted
+       pgate by 35 mV and dipped the gain again. settle_enable read 184 ns.
+     - Every fast leg is four copies of its main leg, cascode and resistor included, with every switch
+       matched, and the vbf fast leg follows the mode. The pgate kick ends once iref is half up, so the
+       rest of the window runs from iref alone. pgate's diode carries four times iref, and 15 fF from
+       fast cancels most of the turn-off charge (note fast_window_aim).
+     - Row fast_aim of signoff/mode_mirror.toml (at most 3 mV on the extracted mirror at every corner).
+       settle_en and settle_mode print fast_end_gap_mv, the largest bias-node gap 1 ns before each fast
+       window ends, and rows settle_enable and settle_mode.
+   * - R17
+     - serious
+     - settle_en with its enable edge at 57.5 or 61.5 ns stopped with "Timestep too small", because
+       PWL corners could land within rounding of the time grid. Every run depended on a lucky edge time.
+     - Pins are driven by kit buffers from smooth steps, so no source has a breakpoint (note
+       pwl_pin_timestep).
+     - `make edge-sweep` (nine phases at tt and ss_cold, every run completing, recorded on the
+       measurements page) and settle_en's enable 5 ns before a clk edge in CI.
+   * - R18
+     - serious
+     - The whole CI took 149 CPU minutes on a clean clone, against a machine that may have two cores and
+       a two-hour limit, before any block was extracted.
+     - Shorter decks and a 20 ps step (R13), and the extracted blocks folded finger by finger (R19).
+     - The CPU and wall time of `.ci/run` on a clean clone, recorded in the README with the run.
+   * - R19
+     - serious
+     - Magic's netlist has one device a finger, which made a transient of the analog blocks five times
+       slower, and a merge into nf devices would have moved the kit's model bin and the current by 30%.
+     - `make extract` folds each device's fingers into one line with m and the finger width kept, and
+       signoff matches that netlist against the schematic (note extracted_fingers_slow).
+     - Tests of scripts/merge_fingers.py in `make test`. The folded and finger-by-finger netlists gave
+       the same settling and gain figures at tt (layout page).
+   * - R20
+     - serious
+     - The drawn core's wiring (about 190 fF on g) left low-mode S11 at -6.7 dB and the noise figure at
+       ss_hot at 5.05 dB, within 0.7 and 0.45 dB of their limits.
+     - Lg 3.9 nH and Ls 0.9 nH instead of 4.5 and 0.6 nH (note extracted_input_match).
+     - Rows s11_low, s11_high and nf_high at every corner on the extracted blocks.
+   * - R21
+     - minor
+     - out_follower's comment said its sink mirrors a 2 um diode at 100:1 where the vbf diode is 5 um at
+       40:1, R3 and R14 here placed the pin edges 0.5 ns from a clk edge where the decks used 2 ns, and
+       the datasheet's block currents came from an operating point run by hand.
+     - Comments and rows mended. power prints core_high_ma and core_low_ma (from the current in Ls)
+       with vdda's whole current, startup prints bias_ref_ua and mode_mirror_alone prints the mirror's
+       own current in each mode, so the datasheet takes every block current from a CI run.
+     - The power, startup and mode_mirror_alone benches in CI.
