@@ -6,9 +6,11 @@ about 10 mW. In low mode it keeps the 50 ohm input match and gives about 9 dB fo
 drops the LNA to low mode when the link has margin and duty-cycles it between bursts, so the match holds in
 both modes and the gain settles within 300 ns of an enable or a mode change.
 
-Every figure on this page comes from schematic simulation (transistor level, with junction areas and
-estimated wire loads). Nothing is drawn or extracted yet, so no figure here comes from a layout, and the
-real-number model does not exist yet.
+lna_core, bias_ref and mode_mirror are drawn and extracted (capacitance only), and every figure on this
+page that involves them comes from their extracted netlists. out_follower is still a schematic with
+estimated wire loads, lna_ctrl runs as the kit's standard cells at transistor level, and the coils and Rd
+are lumped models. The real-number model does not exist yet. The layouts are described on the layout
+page (`doc/layout.md`).
 
 ## How the technique carries over
 
@@ -43,7 +45,8 @@ above 50 ohm and low mode below it, and the coil loss keeps the input Q near 1, 
 ```
 
 The coils are lumped models outside the core, each an inductor in series with its loss resistor, for
-Q = 5.4 at 2.4 GHz (Lg = 4.5 nH, Ls = 0.6 nH, Ld = 7.5 nH). lna_analog holds the analog blocks, the coils
+Q = 5.4 at 2.4 GHz (Lg = 3.9 nH, Ls = 0.9 nH, Ld = 7.5 nH). Lg and Ls were 4.5 and 0.6 nH until the
+core was drawn. Its gate wiring added about 190 fF, and the new values bring the input match back. lna_analog holds the analog blocks, the coils
 and Rd. lna_top adds lna_ctrl.
 
 ## Pins
@@ -64,29 +67,33 @@ periods after en falls, and may stop after that.
 
 | block | contents | current at tt (high, low, off) |
 |---|---|---|
-| lna_core | M1a 360 um and M1b 640 um with half-width cascodes, Cin 4 pF, Rb 5 kohm with its fast bypass, 2 pF bypasses on vca and vcb | 3.28, 1.27, 0 mA |
-| out_follower | 200 um nfet follower, 200 um sink at l = 0.5, Cout 8 pF | 1.97, 1.02, 0 mA |
-| bias_ref | beta multiplier, start-up, power-down clamps | with mode_mirror: 0.20, 0.14, 0 mA |
-| mode_mirror | cascoded replica of M1a for vg, replica legs for vca and vcb, vbf for 2 or 1 mA, fast-charge legs, pgate kick | with bias_ref, above |
-| lna_ctrl | 41 sky130_fd_sc_hd cells (12 flops), see the control logic page | 5.2 uA clocked |
+| lna_core | M1a 360 um and M1b 640 um with half-width cascodes, Cin 4 pF, Rb 4.7 kohm with its fast bypass, 2 pF bypasses on vca and vcb | 3.21, 1.28, 0 mA |
+| out_follower | 200 um nfet follower, 200 um sink at l = 0.5, Cout 8 pF | 1.99, 1.01, 0 mA |
+| bias_ref | beta multiplier, start-up, power-down clamps | 31, 31, 0 uA |
+| mode_mirror | pgate diode at four times iref, cascoded replica of M1a for vg, replica legs for vca, vcb and vbf, fast-charge legs, pgate kick until iref is up | 192, 136, 0 uA |
+| lna_ctrl | 41 sky130_fd_sc_hd cells (12 flops), see the control logic page | 5.3 uA clocked |
 
-The analog currents come from an operating point of the sp_high and sp_low decks at tt (schematic,
-ngspice `op` run by hand in their `signoff sim` run folders, outside CI), and lna_ctrl's from the power
-bench at tt in the CI run. The core runs at 3.3 mA in high mode, not the 2.5 mA of the first budget. At 2.5 mA the noise figure at
-ss_hot came within 0.2 dB of its limit, and the extra 1 mA costs 1.8 mW against a limit of 17 mW. Stage A
-runs at the same current density in both modes, so vg does not move with the mode, and a mode change moves
-only vcb.
+Every current comes from a bench of the CI run named at the top of the README, at tt. power prints the
+core's current (the current in Ls) and vdda's whole current in each mode, startup prints bias_ref's
+supply current, and mode_mirror_alone prints the mirror's own supply current from a 10 uA reference. The
+follower's current is vdda's less the other three. lna_ctrl's figure reads a few percent high, because
+the power bench's 200 ps step resolves the flops' edges coarsely (measurements page). The core runs at
+about 3.2 mA in high mode, not the 2.5 mA of the first budget. At 2.5 mA the noise figure at ss_hot came
+within 0.2 dB of its limit. Stage A runs at the same current density in both modes, so vg does not move
+with the mode, and a mode change moves only vcb and vbf.
 
 ## Modes
 
 After reset, or with en low, en_a, hi_a, fast and rdy are 0 and every bias node sits at a rail. en and
 mode pass two-flop synchronisers, and en_a and hi_a come from the second flop. bias_ref starts from en_a,
 so the reference and the fast window always start together. fast is high for two clk periods from the
-edge at which en_a rises or hi_a changes. It bypasses Rb and adds four times each bias leg's current into a
-replica four times wider, so each node is driven hard but aims at its final voltage. While fast is high
-the mirror's pmos gate is also pulled to its value by a resistor, because from iref alone it took 70 ns
-at ss_cold and wasted the fast window. rdy falls within a
-gate delay of a pin change and rises ten periods after the last change of en_a or hi_a.
+edge at which en_a rises or hi_a changes. It bypasses Rb and adds four times each bias leg's current into
+four copies of the leg's replica, so each node is driven hard but aims exactly at its final voltage.
+Every burst starts with the mirror's pmos gate pgate at vdda, while the reference needs about 30 ns to
+start. Until iref is half up, a resistor kick pulls pgate to near its value, and then the kick ends on its
+own, so the fast legs run from iref alone for the rest of the window. A mode change leaves iref running
+and gets no kick. rdy falls within a gate delay of a pin change and rises ten periods after the last
+change of en_a or hi_a.
 
 ## Performance
 
