@@ -98,8 +98,8 @@ change of en_a or hi_a.
 ## Performance
 
 The table of results, with the worst corner of every row, is at the top of the README. It comes from
-the whole sign-off run on the schematic. The plots below come from `make tt` and `make plots` (schematic,
-tt, no mismatch).
+the whole sign-off, with lna_core, bias_ref and mode_mirror extracted. The plots below come from `make
+tt` and `make plots` at tt, no mismatch, on the same netlists.
 
 ![S-parameters at tt](plots/sparameters_tt.png)
 
@@ -109,22 +109,36 @@ lower than high mode, because stage B's triode gate capacitance stays on the inp
 ![Gain envelope of settle_en at tt](plots/settle_en_tt.png)
 
 Each burst starts with every bias node at a rail. About 61 ns after the pin, en_a and fast rise, and the
-gain comes within 1 dB of its static value some 100 ns later. At ss_cold the same takes about 120 ns,
-which leaves the slowest settling at 184 ns against the limit of 300 ns.
+gain comes within 1 dB of its static value some 60 ns later, before fast falls. The bias nodes then sit
+within 3 mV of their final values (fast_end_gap_mv), so the fall of fast leaves no dip beyond a single
+RF period, in which the edge's coupling reads about 1 dB low. That period sets the longest settling
+figures, near 124 ns, at several corners.
+
+## Mismatch
+
+CI runs 20 fixed seeds at tt on S21 and power in both modes. `make mc` runs the longer records below,
+at tt with the kit's mismatch models and fixed seeds, on the extracted blocks (out_follower schematic).
+They were run with `signoff sim` at commit b342d88's circuits (`sp_high sp_low --samples 200`, `power
+--samples 200` and `sweeps/mismatch.toml settle_en --samples 10`, each as its own run).
+
+| figure | samples | least | mean | sigma | greatest | limit |
+|---|---|---|---|---|---|---|
+| High-mode S21 | 200 | 15.44 dB | 16.58 dB | 0.41 dB | 17.62 dB | at least 10 dB |
+| Low-mode S21 | 200 | 7.97 dB | 9.86 dB | 0.65 dB | 11.49 dB | at least 3 dB |
+| High-mode power | 200 | 8.37 mW | 9.84 mW | 0.62 mW | 11.75 mW | at most 17 mW |
+| Low-mode power | 200 | 3.76 mW | 4.46 mW | 0.29 mW | 5.46 mW | at most 7.6 mW |
+| Settling after enable, three enables a sample | 10 | 53.3 ns | 82.3 ns | 21.8 ns | 124.3 ns | at most 300 ns |
+
+Every sample met every limit. The power spread comes mostly from bias_ref's pmos mirror, which sets iref
+and so every leg's current. Under mismatch the fast legs' aim is no longer exact, because each fast
+replica mismatches its main replica. The largest bias-node gap at the end of a fast window came to
+17.2 mV over the ten settling samples (sigma 3.8 mV), against 2.9 mV without mismatch, and the settling stayed
+within 124.3 ns.
 
 ## Bench run times
 
-Wall time of each bench at tt, from the CI run of the whole sign-off on 8 cores, in which up to eight
-simulations share the machine (commit 78e402b). The whole CI run took 9.2 minutes (58 CPU minutes),
-`make test` included. Run times vary with the load, and an earlier run of the same benches took 11.6 minutes.
-
-| bench | runs in the whole sign-off | wall time at tt |
-|---|---|---|
-| settle_en (1.65 us of 2.4 GHz tone with the logic as 522 transistors) | 4 corners | 319 s |
-| settle_mode (1.25 us) | 4 corners | 243 s |
-| duty (1.45 us, tt only) | 1 | 263 s |
-| power (1.6 us, no tone) | tt and 20 mismatch samples | 46 s |
-| pd (0.4 us clocked, then 20 us stopped) | 4 corners at 85 C | 5 s |
-| startup, sp_high, sp_low, noise | 4 corners, sp also 20 samples | 3 s or less each |
-
-Every bench keeps the logic at transistor level, so no run goes through d_cosim.
+CPU time of each transient bench at tt with the extracted blocks, one run at a time on this machine
+kind (measurements page, section on the time step): settle_en 299 s, settle_mode 236 s, duty 255 s and
+power 34 s. pd takes about 11 s, and startup, sp_high, sp_low and noise a few seconds each. The whole of
+CI is timed in the README. Every bench keeps the logic at transistor level, so no run goes through
+d_cosim.
