@@ -10,7 +10,7 @@ CTRL_PORTS := clk rst_n en mode en_a hi_a fast rdy vddd vss
 CTRL_GATES := $(CTRL_BUILD)/lna_ctrl_gates.v $(CTRL_BUILD)/lna_ctrl.json
 CTRL_CELL_MODELS := $(SC_HD)/verilog/primitives.v $(SC_HD)/verilog/sky130_fd_sc_hd.v
 
-.PHONY: all test tt plots signoff layout extract crossings mc ctrl test-ctrl test-ctrl-rtl test-ctrl-gates ctrl-slice ctrl-cosim ctrl-cosim-slice clean
+.PHONY: all test tt plots datasheet-runs datasheet signoff layout extract crossings mc ctrl test-ctrl test-ctrl-rtl test-ctrl-gates ctrl-slice ctrl-cosim ctrl-cosim-slice clean
 
 BENCHES := sp_high sp_low noise power startup settle_en settle_mode duty pd
 
@@ -21,7 +21,7 @@ test: ctrl
 	scripts/run_tests.sh
 
 # Every bench once at the typical corner, schematic, no mismatch
-tt: ctrl
+tt: ctrl extract
 	signoff sim signoff/lna.toml $(BENCHES) --corner tt --samples 0 --out build/tt
 	cat build/tt/spec/table.md
 
@@ -29,20 +29,35 @@ tt: ctrl
 CROSSINGS := ss_cold_hv ff_hot_lv ss_rclow_cold ff_rchigh_cold tt_analog_high tt_analog_low
 CROSSING_BENCHES := sp_high sp_low noise startup settle_en settle_mode power pd
 
-crossings: ctrl layout
+crossings: ctrl extract
 	signoff sim sweeps/crossings.toml $(CROSSING_BENCHES) --corner $(subst $(eval) ,$(comma),$(CROSSINGS)) \
 		--samples 0 --out build/crossings
 	cat build/crossings/spec/table.md
 
 # Long mismatch runs at tt, outside CI (the datasheet records them)
-mc: ctrl layout
+mc: ctrl extract
 	signoff sim signoff/lna.toml sp_high sp_low power --corner tt --samples 200 --out build/mc200
 	signoff sim sweeps/mismatch.toml settle_en --corner tt --samples 10 --out build/mc_settle
 	cat build/mc200/spec/table.md build/mc_settle/spec/table.md
 
 # Datasheet plots from the tt runs (needs Matplotlib)
 plots:
-	python3 scripts/plots.py --runs build/tt --out doc/plots
+	python3 scripts/plots.py --runs build/tt --out doc/plots sparameters_tt settle_en_tt
+
+# Datasheet curves, outside CI: S-parameters and noise at the sign-off corners, settling at tt
+# signoff sim empties its --out folder, so the two sets of runs keep their own folders.
+DATASHEET_CORNERS := tt ss_cold ss_hot ff_cold
+DATASHEET_SIM := signoff sim signoff/lna.toml
+
+datasheet-runs: ctrl extract
+	$(DATASHEET_SIM) sp_high sp_low noise --corner $(subst $(eval) ,$(comma),$(DATASHEET_CORNERS)) \
+		--samples 0 -j 2 --out build/datasheet/corners
+	$(DATASHEET_SIM) settle_en settle_mode --corner tt --samples 0 -j 2 --out build/datasheet/settle
+	cat build/datasheet/corners/spec/table.md build/datasheet/settle/spec/table.md
+
+# Curves of the datasheet from those runs (needs Matplotlib)
+datasheet: datasheet-runs
+	python3 scripts/plots.py --runs build/datasheet --out doc/plots sparameters_corners nf_band settle_en_tt settle_mode_tt
 
 # The whole sign-off; its last line decides
 signoff: ctrl

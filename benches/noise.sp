@@ -18,7 +18,7 @@ xdut rf_in rf_out en_a hi_a fast vdda 0 lna_analog
 .control
 set wr_vecnames
 set wr_singlescale
-noise v(rf_out) vsrc lin 3 2.35e9 2.45e9
+noise v(rf_out) vsrc lin 7 2.3e9 2.6e9
 setplot noise1
 wrdata noise.txt inoise_spectrum
 .endc

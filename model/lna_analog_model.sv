@@ -1,0 +1,190 @@
+// Real-number model of lna_analog at its 2.4 GHz carrier. The signal is the instantaneous voltage of the
+// carrier: rf_in is the wave incident from a 50 ohm source (half its EMF) and rf_out the voltage on the
+// 50 ohm load, so rf_out / rf_in is S21. The gain is the cascade of the source, the core as a two-port
+// with its drain node, and the follower, each a small-signal value of a block bench at 2.4 GHz.
+// Each stage compresses along its own odd curve, fitted to the block's power sweep, and the gain relaxes
+// to its new value after en_a or hi_a moves, with the dead time and time constant of the bias chain.
+
+`timescale 1ns / 1ps
+
+module lna_analog_model #(
+    // Source: 50 ohm with Lg in series
+    parameter real ZsRe = 60.89,
+    parameter real ZsIm = 58.81,
+
+    // Core with Ls, Ld and Rd: Y-parameters between its input pin and d
+    parameter real Y11HighRe = 0.0,
+    parameter real Y11HighIm = 0.0,
+    parameter real Y12HighRe = 0.0,
+    parameter real Y12HighIm = 0.0,
+    parameter real Y21HighRe = 0.0,
+    parameter real Y21HighIm = 0.0,
+    parameter real Y22HighRe = 0.0,
+    parameter real Y22HighIm = 0.0,
+    parameter real Y11LowRe = 0.0,
+    parameter real Y11LowIm = 0.0,
+    parameter real Y12LowRe = 0.0,
+    parameter real Y12LowIm = 0.0,
+    parameter real Y21LowRe = 0.0,
+    parameter real Y21LowIm = 0.0,
+    parameter real Y22LowRe = 0.0,
+    parameter real Y22LowIm = 0.0,
+
+    // Follower: input admittance on d, and voltage on 50 ohm over the voltage on d
+    parameter real YfHighRe = 0.0,
+    parameter real YfHighIm = 0.0,
+    parameter real YfLowRe = 0.0,
+    parameter real YfLowIm = 0.0,
+    parameter real AvHigh = 0.0,
+    parameter real AvLow = 0.0,
+
+    // Added noise, as the noise figure of the core stage
+    parameter real NfHighDb = 3.5,
+    parameter real NfLowDb = 5.0,
+    parameter bit  NoiseOn = 1'b0,
+    parameter int  NoiseSeed = 1,
+    parameter real SampleNs = 0.01,
+
+    // Compression: y = x (1 + c3 x^2 + c5 x^4), x in volts at the stage's input, up to its largest
+    // swept amplitude
+    parameter real CoreC3 = 0.0,
+    parameter real CoreC5 = 0.0,
+    parameter real CoreMax = 1.0,
+    parameter real FollowerC3 = 0.0,
+    parameter real FollowerC5 = 0.0,
+    parameter real FollowerMax = 1.0,
+
+    // Settling of the gain, in ns
+    parameter real EnableDeadNs = 20.0,
+    parameter real EnableTauNs = 25.0,
+    parameter real ModeDeadNs = 10.0,
+    parameter real ModeTauNs = 20.0
+) (
+    input  real  rf_in,
+    output real  rf_out,
+    input  logic en_a,
+    input  logic hi_a,
+    input  logic fast,
+    input  real  vdda,
+    input  real  vss
+);
+
+    localparam real Boltzmann = 1.380649e-23;
+    localparam real T0 = 290.0;
+    localparam real SourceOhms = 50.0;
+    localparam real PoweredVolts = 1.5;
+
+    // Core stage of one mode: incident wave to the voltage on d
+    // The follower loads d with Yf, so A2 = -Y21 / (Y22 + Yf) and Yin = Y11 + Y12 A2.
+    // The input pin sees 1 / (1 + Zs Yin) of the source's EMF, which is twice the incident wave.
+    function automatic real core_gain(input bit high);
+        real y11_re, y11_im, y12_re, y12_im, y21_re, y21_im, y22_re, y22_im, yf_re, yf_im;
+        real load_re, load_im, load_squared, a2_re, a2_im, yin_re, yin_im, divider_re, divider_im;
+        if (high) begin
+            y11_re = Y11HighRe; y11_im = Y11HighIm; y12_re = Y12HighRe; y12_im = Y12HighIm;
+            y21_re = Y21HighRe; y21_im = Y21HighIm; y22_re = Y22HighRe; y22_im = Y22HighIm;
+            yf_re = YfHighRe; yf_im = YfHighIm;
+        end else begin
+            y11_re = Y11LowRe; y11_im = Y11LowIm; y12_re = Y12LowRe; y12_im = Y12LowIm;
+            y21_re = Y21LowRe; y21_im = Y21LowIm; y22_re = Y22LowRe; y22_im = Y22LowIm;
+            yf_re = YfLowRe; yf_im = YfLowIm;
+        end
+
+        load_re = y22_re + yf_re;
+        load_im = y22_im + yf_im;
+        load_squared = load_re * load_re + load_im * load_im;
+        if (load_squared == 0.0)
+            return 0.0;
+        a2_re = -(y21_re * load_re + y21_im * load_im) / load_squared;
+        a2_im = -(y21_im * load_re - y21_re * load_im) / load_squared;
+        yin_re = y11_re + y12_re * a2_re - y12_im * a2_im;
+        yin_im = y11_im + y12_re * a2_im + y12_im * a2_re;
+        divider_re = 1.0 + ZsRe * yin_re - ZsIm * yin_im;
+        divider_im = ZsRe * yin_im + ZsIm * yin_re;
+        return 2.0 * $sqrt(a2_re * a2_re + a2_im * a2_im)
+               / $sqrt(divider_re * divider_re + divider_im * divider_im);
+    endfunction
+
+    // |S21| of one mode
+    function automatic real s21_of_mode(input bit high);
+        return core_gain(high) * (high ? AvHigh : AvLow);
+    endfunction
+
+    // Odd compression curve, held at its value beyond the swept range
+    function automatic real compress(input real x, input real c3, input real c5, input real limit);
+        real held;
+        held = (x > limit) ? limit : ((x < -limit) ? -limit : x);
+        return held * (1.0 + c3 * held * held + c5 * held * held * held * held);
+    endfunction
+
+    real gain;          // small-signal |S21| now, linear
+    real gain_db;       // the same in dB, read by the benches
+    real gain_from;
+    real gain_to;
+    real event_ns;
+    real dead_ns;
+    real tau_ns;
+    real noise_volts;
+    real noise_rms;
+    int  noise_seed;
+    bit  powered;
+
+    assign powered = (vdda - vss) >= PoweredVolts;
+
+    // Settling
+    // Each move of en_a or hi_a restarts the approach from the gain of that moment.
+    task automatic start_settling(input real target, input real dead, input real tau);
+        gain_from = gain;
+        gain_to = target;
+        event_ns = $realtime;
+        dead_ns = dead;
+        tau_ns = tau;
+    endtask
+
+    initial begin
+        gain = 0.0;
+        gain_from = 0.0;
+        gain_to = 0.0;
+        event_ns = 0.0;
+        dead_ns = 0.0;
+        tau_ns = 1.0;
+        noise_volts = 0.0;
+        noise_seed = NoiseSeed;
+    end
+
+    always @(posedge en_a) start_settling(s21_of_mode(hi_a), EnableDeadNs, EnableTauNs);
+    always @(negedge en_a) start_settling(0.0, 0.0, ModeTauNs);
+    always @(hi_a) if (en_a) start_settling(s21_of_mode(hi_a), ModeDeadNs, ModeTauNs);
+
+    always #(SampleNs) begin
+        real elapsed;
+        elapsed = $realtime - event_ns - dead_ns;
+        if (!powered)
+            gain = 0.0;
+        else if (elapsed <= 0.0)
+            gain = gain_from;
+        else
+            gain = gain_to + (gain_from - gain_to) * $exp(-elapsed / tau_ns);
+        gain_db = (gain > 1e-10) ? 20.0 * $log10(gain) : -200.0;
+
+        // Input-referred noise of F - 1 times the source's own, white over the sampled band
+        if (NoiseOn) begin
+            noise_rms = $sqrt(Boltzmann * T0 * SourceOhms * ((hi_a ? 10.0 ** (NfHighDb / 10.0)
+                        : 10.0 ** (NfLowDb / 10.0)) - 1.0) / (SampleNs * 1e-9) / 2.0);
+            noise_volts = noise_rms * $dist_normal(noise_seed, 0, 1000000) / 1.0e6;
+        end
+    end
+
+    // Signal path
+    // The final gain of each stage scales the curve, and the settling factor scales the whole.
+    always @(rf_in or gain or noise_volts) begin
+        real core_final, core_out, drain_volts, settle_share;
+        core_final = core_gain(hi_a);
+        settle_share = (core_final > 0.0 && s21_of_mode(hi_a) > 0.0) ? gain / s21_of_mode(hi_a) : 0.0;
+        core_out = compress(rf_in + noise_volts, CoreC3, CoreC5, CoreMax);
+        drain_volts = core_final * core_out;
+        rf_out = settle_share * (hi_a ? AvHigh : AvLow)
+                 * compress(drain_volts, FollowerC3, FollowerC5, FollowerMax);
+    end
+
+endmodule

@@ -109,10 +109,84 @@ lower than high mode, because stage B's triode gate capacitance stays on the inp
 ![Gain envelope of settle_en at tt](plots/settle_en_tt.png)
 
 Each burst starts with every bias node at a rail. About 61 ns after the pin, en_a and fast rise, and the
-gain comes within 1 dB of its static value some 60 ns later, before fast falls. The bias nodes then sit
+gain comes within 1 dB of its static value some 17 ns later, well before fast falls. The bias nodes then sit
 within 3 mV of their final values (fast_end_gap_mv), so the fall of fast leaves no dip beyond a single
 RF period, in which the edge's coupling reads about 1 dB low. That period sets the longest settling
 figures, near 124 ns, at several corners.
+
+## Curves
+
+These curves come from `make datasheet-runs`, without mismatch, at the sign-off corners tt (1.8 V, 27 C),
+ss_cold (1.7 V, -40 C), ss_hot (1.7 V, 85 C) and ff_cold (1.9 V, -40 C). lna_core, bias_ref and
+mode_mirror are simulated from their extracted netlists and out_follower from its schematic, as in the
+sign-off. sp_high, sp_low and noise run at every corner into build/datasheet/corners, and settle_en and
+settle_mode run at tt into build/datasheet/settle. `make datasheet` then draws the figures with
+scripts/plots.py, which prints the numbers quoted below.
+
+![S-parameters of both modes at the four corners](plots/sparameters_corners.png)
+
+S21, S11 and S22 of both modes from 1 to 4 GHz, with the 2.4 to 2.5 GHz band shaded (extracted layout,
+`make datasheet-runs`, build/datasheet, sp_high and sp_low at tt, ss_cold, ss_hot and ff_cold). Peak and
+dip frequencies are read from the sweep of 100 points a decade (about 0.06 GHz apart near 2.4 GHz) with a parabola
+through the three points around each, and band edges by linear interpolation of the dB values.
+
+| mode | corner | S21 at 2.4 GHz | S21 peak | S11 least | S11 below -6 dB | S11 below -10 dB |
+|---|---|---|---|---|---|---|
+| high | tt | 16.6 dB | 2.54 GHz | -12.3 dB at 2.52 GHz | 1.75 to 3.89 GHz | 2.13 to 3.15 GHz |
+| high | ss_cold | 15.8 dB | 2.50 GHz | -12.2 dB at 2.48 GHz | 1.71 to 3.81 GHz | 2.09 to 3.04 GHz |
+| high | ss_hot | 16.4 dB | 2.50 GHz | -12.7 dB at 2.53 GHz | 1.72 to 3.87 GHz | 2.09 to 3.13 GHz |
+| high | ff_cold | 17.0 dB | 2.61 GHz | -11.2 dB at 2.57 GHz | 1.85 to 3.84 GHz | 2.28 to 3.02 GHz |
+| low | tt | 9.9 dB | 2.46 GHz | -8.9 dB at 2.40 GHz | 1.84 to 3.89 GHz | none |
+| low | ss_cold | 8.0 dB | 2.42 GHz | -8.8 dB at 2.33 GHz | 1.80 to 4.08 GHz | none |
+| low | ss_hot | 8.8 dB | 2.42 GHz | -8.9 dB at 2.52 GHz | 1.83 to 3.85 GHz | none |
+| low | ff_cold | 10.9 dB | 2.52 GHz | -8.7 dB at 2.44 GHz | 1.90 to 3.72 GHz | none |
+
+The gain peaks at 2.50 to 2.61 GHz in high mode, at or just above the top of the band, and at 2.42 to
+2.52 GHz in low mode, with ff_cold highest in frequency and in gain. The high-mode match dips to about
+-12 dB near 2.5 GHz. Low mode has a flat minimum near -8.8 dB, so the frequency of its least S11 moves by
+0.2 GHz between corners while the curves barely differ. Both modes stay below -6 dB from 1.9 to 3.7 GHz at every corner.
+S22 is worst in high mode at ff_cold, at about -7 dB over the band.
+
+![Noise figure over 2.3 to 2.6 GHz at the four corners](plots/nf_band.png)
+
+High-mode noise figure from `.noise` with a noiseless load, seven points 50 MHz apart from 2.3 to
+2.6 GHz (extracted layout, `make datasheet-runs`, build/datasheet, noise at tt, ss_cold, ss_hot and
+ff_cold). 2.4 GHz is one of the points, so the figure the bench prints is read without interpolation.
+
+| corner | NF at 2.4 GHz | NF over 2.3 to 2.6 GHz |
+|---|---|---|
+| tt | 3.80 dB | 3.69 to 4.09 dB |
+| ss_cold | 3.67 dB | 3.54 to 4.01 dB |
+| ss_hot | 4.87 dB | 4.71 to 5.26 dB |
+| ff_cold | 2.71 dB | 2.65 to 2.90 dB |
+
+The noise figure rises with frequency at every corner, by 0.25 dB at ff_cold and 0.55 dB at ss_hot across
+the 300 MHz. ss_hot stays the worst corner, and at 2.6 GHz it is still 0.24 dB under the 5.5 dB that the
+specification sets at 2.4 GHz.
+
+![Gain settling after enable at tt](plots/settle_en_tt.png)
+
+![Gain settling after a mode change at tt](plots/settle_mode_tt.png)
+
+The gain of the 2.4 GHz tone, one value per RF period, after each pin edge of settle_en and settle_mode,
+with the +-1 dB band about the mode's static S21 and the settling time as the bench counts it, the end of
+the last period outside the band (extracted layout with lna_ctrl as standard cells, `make
+datasheet-runs`, build/datasheet, settle_en and settle_mode at tt).
+
+| bench | event | pin edge | settling time |
+|---|---|---|---|
+| settle_en | enable into high mode, 2 ns after a clk edge | 33.25 ns | 78.0 ns |
+| settle_en | enable into low mode, 2 ns after a clk edge | 502 ns | 123.8 ns |
+| settle_en | enable into high mode, 5 ns before a clk edge | 963.75 ns | 57.9 ns |
+| settle_mode | high to low mode | 345.75 ns | 123.8 ns |
+| settle_mode | low to high mode | 720.75 ns | 76.7 ns |
+
+Into high mode the gain enters the band as soon as en_a or hi_a has passed the synchroniser and the fast
+legs have charged the bias, so the figure follows the pin's phase against clk. Into low mode the gain is
+inside the band just as early, 63 to 78 ns after the pin. Through the fast window it sits about 0.6 dB
+below the static S21, and the single RF period at the fall of fast reads 1.01 to 1.02 dB low, so that
+period sets both low-mode figures of 123.8 ns. In high mode the same period reads 0.99 dB low and stays
+just inside the band.
 
 ## Mismatch
 
