@@ -10,7 +10,7 @@ CTRL_PORTS := clk rst_n en mode en_a hi_a fast rdy vddd vss
 CTRL_GATES := $(CTRL_BUILD)/lna_ctrl_gates.v $(CTRL_BUILD)/lna_ctrl.json
 CTRL_CELL_MODELS := $(SC_HD)/verilog/primitives.v $(SC_HD)/verilog/sky130_fd_sc_hd.v
 
-.PHONY: all test tt plots datasheet-runs datasheet signoff layout extract crossings mc ctrl test-ctrl test-ctrl-rtl test-ctrl-gates ctrl-slice ctrl-cosim ctrl-cosim-slice clean
+.PHONY: all test tt plots datasheet-runs datasheet compression flow signoff layout extract crossings mc ctrl test-ctrl test-ctrl-rtl test-ctrl-gates ctrl-slice ctrl-cosim ctrl-cosim-slice clean
 
 BENCHES := sp_high sp_low noise power startup settle_en settle_mode duty pd
 
@@ -58,6 +58,15 @@ datasheet-runs: ctrl extract
 # Curves of the datasheet from those runs (needs Matplotlib)
 datasheet: datasheet-runs
 	python3 scripts/plots.py --runs build/datasheet --out doc/plots sparameters_corners nf_band settle_en_tt settle_mode_tt
+
+# Gain against input power, transistors beside the model, at tt, outside CI (needs Matplotlib)
+compression: ctrl extract
+	signoff sim sweeps/compression.toml compression model --corner tt --samples 0 -j 2 --out build/compression
+	python3 scripts/plots.py --runs build/compression --out doc/plots compression_tt
+
+# lna_ctrl through the stock OpenROAD flow (signoff runs it as the bench ctrl_flow)
+flow:
+	bash flow/lna_ctrl.sh
 
 # The whole sign-off; its last line decides
 signoff: ctrl

@@ -2,12 +2,13 @@
 .subckt out_follower in out vbf vdda vss
 
 * Follower
-* 200 um at 10 uA/um in high mode gives gm near 30 mS, about -5 dB into 50 ohm.
+* 200 um at 20 uA/um in high mode, about -5 dB into 50 ohm. Its 4 mA sets the
+* high-mode IIP3, and the 2 mA of low mode fits under the low-mode power.
 xmf vdda in o vss sky130_fd_pr__nfet_01v8 w=200 l=0.15 nf=40 ad=29 as=30.45 pd=211.6 ps=222.2
 
 * Current sink
-* l = 0.5 for output resistance. Mirrors the 5 um vbf diode of mode_mirror at 40:1.
-xms o vbf vss vss sky130_fd_pr__nfet_01v8 w=200 l=0.5 nf=40 ad=29 as=30.45 pd=211.6 ps=222.2
+* l = 0.5 for output resistance. Mirrors the 5 um vbf diode of mode_mirror at 80:1.
+xms o vbf vss vss sky130_fd_pr__nfet_01v8 w=400 l=0.5 nf=80 ad=58 as=59.45 pd=423.2 ps=433.78
 
 * Output DC block
 * 8 pF is 8 ohm at 2.45 GHz, under 0.1 dB of loss into 50 ohm.

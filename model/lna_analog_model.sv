@@ -8,57 +8,60 @@
 `timescale 1ns / 1ps
 
 module lna_analog_model #(
+    // Defaults are the fit at tt of `signoff sim signoff/lna.toml model --corner tt` (extracted lna_core,
+    // bias_ref and mode_mirror, schematic out_follower). The model bench sets every one at its corner.
+
     // Source: 50 ohm with Lg in series
-    parameter real ZsRe = 60.89,
-    parameter real ZsIm = 58.81,
+    parameter real ZsRe = 60.8909,
+    parameter real ZsIm = 58.8106,
 
     // Core with Ls, Ld and Rd: Y-parameters between its input pin and d
-    parameter real Y11HighRe = 0.0,
-    parameter real Y11HighIm = 0.0,
-    parameter real Y12HighRe = 0.0,
-    parameter real Y12HighIm = 0.0,
-    parameter real Y21HighRe = 0.0,
-    parameter real Y21HighIm = 0.0,
-    parameter real Y22HighRe = 0.0,
-    parameter real Y22HighIm = 0.0,
-    parameter real Y11LowRe = 0.0,
-    parameter real Y11LowIm = 0.0,
-    parameter real Y12LowRe = 0.0,
-    parameter real Y12LowIm = 0.0,
-    parameter real Y21LowRe = 0.0,
-    parameter real Y21LowIm = 0.0,
-    parameter real Y22LowRe = 0.0,
-    parameter real Y22LowIm = 0.0,
+    parameter real Y11HighRe = 0.00451268,
+    parameter real Y11HighIm = 0.0140065,
+    parameter real Y12HighRe = 8.08435e-05,
+    parameter real Y12HighIm = -0.000210902,
+    parameter real Y21HighRe = 0.0122282,
+    parameter real Y21HighIm = -0.0272144,
+    parameter real Y22HighRe = 0.00650995,
+    parameter real Y22HighIm = -0.00354576,
+    parameter real Y11LowRe = 0.00474007,
+    parameter real Y11LowIm = 0.0154189,
+    parameter real Y12LowRe = 0.000340178,
+    parameter real Y12LowIm = -0.000101982,
+    parameter real Y21LowRe = 0.0102877,
+    parameter real Y21LowIm = -0.0124469,
+    parameter real Y22LowRe = 0.00654239,
+    parameter real Y22LowIm = -0.00342941,
 
     // Follower: input admittance on d, and voltage on 50 ohm over the voltage on d
-    parameter real YfHighRe = 0.0,
-    parameter real YfHighIm = 0.0,
-    parameter real YfLowRe = 0.0,
-    parameter real YfLowIm = 0.0,
-    parameter real AvHigh = 0.0,
-    parameter real AvLow = 0.0,
+    parameter real YfHighRe = -0.00011828,
+    parameter real YfHighIm = 0.00220143,
+    parameter real YfLowRe = -0.000125516,
+    parameter real YfLowIm = 0.00235464,
+    parameter real AvHigh = 0.601253,
+    parameter real AvLow = 0.519937,
 
     // Added noise, as the noise figure of the core stage
-    parameter real NfHighDb = 3.5,
-    parameter real NfLowDb = 5.0,
+    parameter real NfHighDb = 3.90241,
+    parameter real NfLowDb = 6.74218,
     parameter bit  NoiseOn = 1'b0,
     parameter int  NoiseSeed = 1,
     parameter real SampleNs = 0.01,
 
     // Compression: y = x (1 + c3 x^2 + c5 x^4), x in volts at the stage's input, up to its largest
     // swept amplitude
-    parameter real CoreC3 = 0.0,
-    parameter real CoreC5 = 0.0,
-    parameter real CoreMax = 1.0,
-    parameter real FollowerC3 = 0.0,
-    parameter real FollowerC5 = 0.0,
-    parameter real FollowerMax = 1.0,
+    parameter real CoreC3 = -4.63493,
+    parameter real CoreC5 = 42.9643,
+    parameter real CoreMax = 0.177828,
+    parameter real FollowerC3 = -1.31896,
+    parameter real FollowerC5 = 0.414468,
+    parameter real FollowerMax = 0.624701,
 
     // Settling of the gain, in ns
-    parameter real EnableDeadNs = 20.0,
-    parameter real EnableTauNs = 25.0,
-    parameter real ModeDeadNs = 10.0,
-    parameter real ModeTauNs = 20.0
+    parameter real EnableDeadNs = 10.9711,
+    parameter real EnableTauNs = 7.68379,
+    parameter real ModeDeadNs = 9.75232,
+    parameter real ModeTauNs = 2.3527
 ) (
     input  real  rf_in,
     output real  rf_out,
@@ -152,6 +155,7 @@ module lna_analog_model #(
         noise_seed = NoiseSeed;
     end
 
+    // fast is not modelled. The settling constants come from a bench that drives its two-period pulse.
     always @(posedge en_a) start_settling(s21_of_mode(hi_a), EnableDeadNs, EnableTauNs);
     always @(negedge en_a) start_settling(0.0, 0.0, ModeTauNs);
     always @(hi_a) if (en_a) start_settling(s21_of_mode(hi_a), ModeDeadNs, ModeTauNs);

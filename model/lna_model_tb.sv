@@ -6,6 +6,7 @@ module lna_model_tb;
 
     localparam real SampleNs = 0.01;
     localparam real WindowNs = 200.0;        // whole periods of every tone below
+    localparam real SweepWindowNs = 50.0;    // whole periods of the carrier
     localparam real CarrierGhz = 2.4;
     localparam real ToneSpacingGhz = 0.005;
     localparam real ToneDbm = -40.0;
@@ -46,11 +47,12 @@ module lna_model_tb;
     real probe_ghz[4];
     real probe_amplitude[4];
 
-    task automatic run_tones(input real amplitude1, input real ghz1, input real amplitude2, input real ghz2);
+    task automatic run_tones(input real amplitude1, input real ghz1, input real amplitude2, input real ghz2,
+                             input real window_ns);
         real sum_cos[4], sum_sin[4];
         real t, phase;
         int  samples;
-        samples = $rtoi(WindowNs / SampleNs + 0.5);
+        samples = $rtoi(window_ns / SampleNs + 0.5);
         for (int k = 0; k < 4; k++) begin
             sum_cos[k] = 0.0;
             sum_sin[k] = 0.0;
@@ -86,11 +88,11 @@ module lna_model_tb;
 
         // Small-signal S21
         probe_ghz = '{f1, f2, 2.0 * f1 - f2, 2.0 * f2 - f1};
-        run_tones(a_tone, f1, 0.0, f2);
+        run_tones(a_tone, f1, 0.0, f2, WindowNs);
         s21_high = 20.0 * $log10(probe_amplitude[0] / a_tone);
 
         // Two tones
-        run_tones(a_tone, f1, a_tone, f2);
+        run_tones(a_tone, f1, a_tone, f2, WindowNs);
         fundamental = 0.5 * (probe_amplitude[0] + probe_amplitude[1]);
         intermod = 0.5 * (probe_amplitude[2] + probe_amplitude[3]);
         if (!(intermod > 0.0)) begin
@@ -103,7 +105,7 @@ module lna_model_tb;
         sweep_file = $fopen("model_sweep.txt", "w");
         $fdisplay(sweep_file, "pin_dbm gain_db");
         for (real p = -50.0; p <= 0.01; p += 2.0) begin
-            run_tones(amplitude_of_dbm(p), f1, 0.0, f2);
+            run_tones(amplitude_of_dbm(p), f1, 0.0, f2, SweepWindowNs);
             $fdisplay(sweep_file, "%.3f %.4f", p, 20.0 * $log10(probe_amplitude[0] / amplitude_of_dbm(p)));
         end
         $fclose(sweep_file);
@@ -111,7 +113,7 @@ module lna_model_tb;
         // Low mode
         hi_a = 1'b0;
         #2000;
-        run_tones(a_tone, f1, 0.0, f2);
+        run_tones(a_tone, f1, 0.0, f2, WindowNs);
         s21_low = 20.0 * $log10(probe_amplitude[0] / a_tone);
 
         $display("s21_high_db = %.4f", s21_high);

@@ -104,9 +104,10 @@ def prepare(run):
 
 
 def ngspice(run, deck):
+    # signoff's start-up file (one thread, the kit's compatibility mode) comes through SPICE_USERINIT_DIR.
+    if not os.path.isfile(os.path.join(os.environ.get("SPICE_USERINIT_DIR", ""), ".spiceinit")):
+        raise FitError("SPICE_USERINIT_DIR holds no .spiceinit; run the bench through signoff")
     log = os.path.join(run, f"{deck}.log")
-    with open(os.path.join(run, ".spiceinit"), "w", encoding="utf-8") as handle:
-        handle.write("set num_threads=1\nset ngbehavior=hsa\n")
     with open(log, "w", encoding="utf-8") as handle:
         result = subprocess.run(["ngspice", "-b", f"{deck}.sp"], cwd=run, stdout=handle, stderr=subprocess.STDOUT)
     with open(log, encoding="utf-8", errors="replace") as handle:

@@ -14,6 +14,8 @@ import matplotlib.pyplot as plt  # noqa: E402
 import numpy as np  # noqa: E402
 
 sys.path.insert(0, os.path.join(os.path.dirname(__file__), "..", "benches"))
+sys.path.insert(0, os.path.join(os.path.dirname(__file__), "..", "model"))
+import fit  # noqa: E402
 import lna_measure  # noqa: E402
 
 CORNERS = ("tt", "ss_cold", "ss_hot", "ff_cold")
@@ -295,12 +297,49 @@ def plot_settle(runs, bench, out):
     save(figure, out, run)
 
 
+def plot_compression(runs, out):
+    run = runs.get("compression", "tt")
+    model_run = runs.get("model", "tt")
+    data = lna_measure.read_wrdata(os.path.join(run, "compression.txt"))
+    steps = 26
+    source = fit.step_fundamentals(data.scale, data.get("src"), lna_measure.SPOT_HZ, 16, steps, 8)
+    output = fit.step_fundamentals(data.scale, data.get("rf_out"), lna_measure.SPOT_HZ, 16, steps, 8)
+    incident = source / 2.0
+    pin_dbm = fit.dbm_of_amplitude(incident)
+    circuit_db = lna_measure.db20(output / incident)
+
+    path = os.path.join(model_run, "model_sweep.txt")
+    try:
+        table = np.loadtxt(path, skiprows=1, ndmin=2)
+    except (OSError, ValueError) as error:
+        raise PlotError(f"{path}: {error}") from None
+    if table.shape[1] != 2 or table.shape[0] < 2:
+        raise PlotError(f"{path}: expected two columns of pin_dbm and gain_db")
+
+    figure, axis = plt.subplots(figsize=(5.0, 3.4))
+    axis.plot(pin_dbm, circuit_db, "o", ms=3.5, color="tab:blue", label="transistors, whole LNA")
+    axis.plot(table[:, 0], table[:, 1], "-", lw=1.2, color="tab:red", label="model, fitted to its blocks")
+    axis.set_xlabel("available input power (dBm)", fontsize=8)
+    axis.set_ylabel("high-mode gain (dB)", fontsize=8)
+    axis.tick_params(labelsize=8)
+    axis.grid(True, alpha=0.3)
+    axis.legend(fontsize=8)
+    axis.set_title(f"gain against input power at tt, 2.4 GHz\n({netlist_note(run)})", fontsize=8)
+    figure.tight_layout()
+    for level, gain in zip(pin_dbm, circuit_db):
+        if gain < circuit_db[0] - 1.0:
+            print(f"compression_tt: transistors 1 dB below small-signal at {level:.1f} dBm")
+            break
+    save(figure, out, run)
+
+
 FIGURES = {
     "sparameters_tt": (plot_sp_tt, [("sp_high", "tt"), ("sp_low", "tt")]),
     "sparameters_corners": (plot_sp_corners, [(bench, corner) for bench in ("sp_high", "sp_low") for corner in CORNERS]),
     "nf_band": (plot_nf_band, [("noise", corner) for corner in CORNERS]),
     "settle_en_tt": (lambda runs, out: plot_settle(runs, "settle_en", out), [("settle_en", "tt")]),
     "settle_mode_tt": (lambda runs, out: plot_settle(runs, "settle_mode", out), [("settle_mode", "tt")]),
+    "compression_tt": (plot_compression, [("compression", "tt"), ("model", "tt")]),
 }
 
 

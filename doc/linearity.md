@@ -1,0 +1,38 @@
+# High-mode linearity
+
+The specification's stretch row asks for a high-mode IIP3 of at least -10 dBm, taken from the real-number
+model fitted to the compression of the blocks. The model (described under Real-number model) refers every
+stage's third-order term to the input. With the first design, the follower's term was some 250 times the
+core's own, so the follower alone set the intercept. A source follower into 50 ohm compresses when the
+output current swing becomes a fair part of its bias current, and its third-order term at its input is
+multiplied by the square of the core's gain to d. Two levers follow: more follower current, and less gain
+in front of the follower. The gain had some 6 dB of surplus at ss_cold, and the power rows left room for
+more current in high mode but little in low mode, because the mirror gives the follower half its high-mode
+current in low mode.
+
+## Attempts
+
+Every figure below comes from `signoff sim signoff/lna.toml model` and `sp_high sp_low noise` at the corners
+named, with lna_core, bias_ref and mode_mirror extracted and the follower as a schematic. IIP3 is the
+model's; S21, NF and power are the transistor benches', except one low-mode S21 marked as the model's.
+The Rd values are the resistor's own at tt, from an operating point of the kit's device alone.
+
+| attempt | change | IIP3 tt / ss_cold / ss_hot / ff_cold (dBm) | S21 high, worst (dB) | S21 low, worst (dB) | NF, worst (dB) | power high / low at tt (mW) |
+|---|---|---|---|---|---|---|
+| 0 | first design: follower 2 mA, Rd 580 ohm | -16.9 / -19.7 / -17.1 / -16.7 | 15.76 (ss_cold) | 8.00 (ss_cold) | 4.87 (ss_hot) | 9.76 / 4.43 |
+| 1 | follower sink 400 um (80:1), so 4 mA high and 2 mA low | -12.1 / -15.3 / not run / not run | 17.10 (ss_cold) | 10.2 (ss_cold, model) | not run | 13.31 / 6.23 |
+| 2 | and Rd 240 ohm (l = 4.6) | -8.1 / -11.0 / -8.5 / -8.9 | 12.78 (ss_cold) | 5.57 (ss_cold) | 5.09 (ss_hot) | not run |
+| 3 | and Rd 207 ohm (l = 3.8) | -7.3 / -10.1 / -7.7 / -8.2 | 11.91 (ss_cold) | 4.65 (ss_cold) | 5.17 (ss_hot) | 13.32 / 6.23 |
+| 4 | as 3, follower 300 um wide | -7.9 / -10.8 / -8.3 / -8.7 | 12.42 (ss_cold) | 5.01 (ss_cold) | 5.15 (ss_hot) | not run |
+| 5 | as 3, Rd 190 ohm (l = 3.4) | -6.9 / -9.7 / -7.2 / -7.7 | 11.41 (ss_cold) | 4.13 (ss_cold) | 5.22 (ss_hot) | 13.32 / 6.23 |
+
+Attempt 1 used the power rows' room in high mode and most of it in low mode. A 20-sample mismatch run of
+attempt 5 gave at most 14.47 and 6.79 mW, so more follower current would leave the low-mode mismatch row
+(7.6 mW) too little room. Attempt 4 shows that a wider follower only buys gain: the lower overdrive makes
+the follower more linear, but the extra gain in front of the output costs as much at the input.
+
+Attempt 5 meets the stretch row at every corner. Its 20-sample mismatch run at tt put high-mode S21 at
+10.99 dB in its worst sample, within 1 dB of the binding row, and the noise figure at ss_hot within 0.3 dB
+of its limit. We took attempt 3 instead, whose worst mismatch sample is 11.50 dB (sigma 0.35 dB) in high
+mode and 4.66 dB (sigma 0.50 dB) in low mode. Its IIP3 misses the stretch row at ss_cold by 0.14 dB and
+meets it at the other three corners. The row stays printed as unmet there, and is listed in signoff/pending.
