@@ -10,7 +10,7 @@ CTRL_PORTS := clk rst_n en mode en_a hi_a fast rdy vddd vss
 CTRL_GATES := $(CTRL_BUILD)/lna_ctrl_gates.v $(CTRL_BUILD)/lna_ctrl.json
 CTRL_CELL_MODELS := $(SC_HD)/verilog/primitives.v $(SC_HD)/verilog/sky130_fd_sc_hd.v
 
-.PHONY: all test tt plots datasheet-runs datasheet compression flow signoff layout extract crossings mc ctrl test-ctrl test-ctrl-rtl test-ctrl-gates ctrl-slice ctrl-cosim ctrl-cosim-slice clean
+.PHONY: all test tt plots datasheet-runs datasheet compression flow ctrl-bench timing-plot signoff layout extract crossings mc ctrl test-ctrl test-ctrl-rtl test-ctrl-gates ctrl-slice ctrl-cosim ctrl-cosim-slice clean
 
 BENCHES := sp_high sp_low noise power startup settle_en settle_mode duty pd
 
@@ -63,6 +63,24 @@ datasheet: datasheet-runs
 compression: ctrl extract
 	signoff sim sweeps/compression.toml compression model --corner tt --samples 0 -j 2 --out build/compression
 	python3 scripts/plots.py --runs build/compression --out doc/plots compression_tt
+
+# lna_ctrl's random testbench and reset test around the model (signoff runs it as the bench ctrl_tb)
+ctrl-bench:
+	bash tb/ctrl_tb.sh
+
+# Timing diagram of the datasheet from a directed run of the model (needs Matplotlib)
+CTRL_TB_BUILD := build/ctrl_tb
+MODEL_SOURCES := model/lna_model.sv model/lna_analog_model.sv
+
+timing-plot: doc/plots/timing.png
+
+$(CTRL_TB_BUILD)/timing.vcd: tb/ctrl_tb.sv $(MODEL_SOURCES) rtl/lna_ctrl.sv
+	mkdir -p $(CTRL_TB_BUILD)
+	iverilog -g2012 -s ctrl_timing_tb -o $(CTRL_TB_BUILD)/timing.vvp $^
+	vvp -n $(CTRL_TB_BUILD)/timing.vvp +vcd=$@
+
+doc/plots/timing.png: $(CTRL_TB_BUILD)/timing.vcd scripts/plot_timing.py
+	python3 scripts/plot_timing.py $< $@
 
 # lna_ctrl through the stock OpenROAD flow (signoff runs it as the bench ctrl_flow)
 flow:

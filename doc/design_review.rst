@@ -169,3 +169,25 @@ added R16 to R21. Figures named here come from the run that the row names. Rows 
        with vdda's whole current, startup prints bias_ref_ua and mode_mirror_alone prints the mirror's
        own current in each mode, so the datasheet takes every block current from a CI run.
      - The power, startup and mode_mirror_alone benches in CI.
+   * - R22
+     - serious
+     - The model's first cut held d at AC ground to take the core's transconductance. In low mode the
+       drain's swing couples through stage B's off cascode and triode M1b into the source node, which the
+       short hid, and the model read low-mode S21 6 dB high at tt.
+     - The core with Ls, Ld and Rd is a two-port of four Y-parameters, solved with the follower's
+       admittance as its load (note model_shorted_drain).
+     - Row model_s21 at every corner. The model's low-mode S21 is printed beside it.
+   * - R23
+     - minor (stretch)
+     - As R9 foresaw, the 2 mA follower gave a model IIP3 of -19.7 dBm at ss_cold.
+     - Follower sink doubled (4 mA high, 2 mA low) and Rd cut from 580 to 207 ohm, which spends about 4 dB
+       of the gain's surplus. IIP3 is -10.1 dBm at ss_cold, 0.14 dB short, and met at the other corners.
+       A further cut of Rd met it everywhere but left high-mode S21 within 1 dB of its limit under
+       mismatch, so it was not taken (linearity page).
+     - iip3_high (stretch), and signoff/pending.
+   * - R24
+     - serious
+     - With the follower at 2 mA in low mode, a 20-sample mismatch run put low-mode power at 6.79 mW in its
+       worst sample against 7.6 mW, so more follower current for linearity would break the power row.
+     - The follower's current stops at 4 mA and 2 mA. The trade for linearity is made in Rd instead.
+     - Rows power_low_mismatch and power_high_mismatch (20 samples).

@@ -47,6 +47,7 @@ module lna_analog_model #(
     parameter bit  NoiseOn = 1'b0,
     parameter int  NoiseSeed = 1,
     parameter real SampleNs = 0.01,
+    parameter real SettleStepNs = 0.1,
 
     // Compression: y = x (1 + c3 x^2 + c5 x^4), x in volts at the stage's input, up to its largest
     // swept amplitude
@@ -127,68 +128,84 @@ module lna_analog_model #(
     real event_ns;
     real dead_ns;
     real tau_ns;
+    bit  settling;
+    real core_high;
+    real core_low;
     real noise_volts;
-    real noise_rms;
-    int  noise_seed;
     bit  powered;
 
     assign powered = (vdda - vss) >= PoweredVolts;
 
+    initial begin
+        core_high = core_gain(1'b1);
+        core_low = core_gain(1'b0);
+        gain = 0.0;
+        gain_db = -200.0;
+        gain_from = 0.0;
+        gain_to = 0.0;
+        event_ns = 0.0;
+        dead_ns = 0.0;
+        tau_ns = 1.0;
+        settling = 1'b0;
+        noise_volts = 0.0;
+    end
+
     // Settling
-    // Each move of en_a or hi_a restarts the approach from the gain of that moment.
+    // Each move of en_a or hi_a restarts the approach from the gain of that moment. The gain is
+    // stepped only while it moves, because a fixed-step loop dominated the logic testbench's run time.
     task automatic start_settling(input real target, input real dead, input real tau);
         gain_from = gain;
         gain_to = target;
         event_ns = $realtime;
         dead_ns = dead;
         tau_ns = tau;
+        settling = 1'b1;
     endtask
-
-    initial begin
-        gain = 0.0;
-        gain_from = 0.0;
-        gain_to = 0.0;
-        event_ns = 0.0;
-        dead_ns = 0.0;
-        tau_ns = 1.0;
-        noise_volts = 0.0;
-        noise_seed = NoiseSeed;
-    end
 
     // fast is not modelled. The settling constants come from a bench that drives its two-period pulse.
     always @(posedge en_a) start_settling(s21_of_mode(hi_a), EnableDeadNs, EnableTauNs);
     always @(negedge en_a) start_settling(0.0, 0.0, ModeTauNs);
     always @(hi_a) if (en_a) start_settling(s21_of_mode(hi_a), ModeDeadNs, ModeTauNs);
 
-    always #(SampleNs) begin
-        real elapsed;
+    always begin
+        real elapsed, next;
+        wait (settling);
         elapsed = $realtime - event_ns - dead_ns;
-        if (!powered)
-            gain = 0.0;
-        else if (elapsed <= 0.0)
-            gain = gain_from;
-        else
-            gain = gain_to + (gain_from - gain_to) * $exp(-elapsed / tau_ns);
+        if (elapsed <= 0.0) begin
+            next = gain_from;
+        end else begin
+            next = gain_to + (gain_from - gain_to) * $exp(-elapsed / tau_ns);
+            if ($abs(next - gain_to) <= 1e-6 * $abs(gain_to) + 1e-12) begin
+                next = gain_to;
+                settling = 1'b0;
+            end
+        end
+        gain = next;
         gain_db = (gain > 1e-10) ? 20.0 * $log10(gain) : -200.0;
+        #(SettleStepNs);
+    end
 
-        // Input-referred noise of F - 1 times the source's own, white over the sampled band
-        if (NoiseOn) begin
+    // Input-referred noise of F - 1 times the source's own, white over the sampled band
+    if (NoiseOn) begin : noise_source
+        int seed = NoiseSeed;
+        always #(SampleNs) begin
+            real noise_rms;
             noise_rms = $sqrt(Boltzmann * T0 * SourceOhms * ((hi_a ? 10.0 ** (NfHighDb / 10.0)
                         : 10.0 ** (NfLowDb / 10.0)) - 1.0) / (SampleNs * 1e-9) / 2.0);
-            noise_volts = noise_rms * $dist_normal(noise_seed, 0, 1000000) / 1.0e6;
+            noise_volts = noise_rms * $dist_normal(seed, 0, 1000000) / 1.0e6;
         end
     end
 
     // Signal path
     // The final gain of each stage scales the curve, and the settling factor scales the whole.
-    always @(rf_in or gain or noise_volts) begin
-        real core_final, core_out, drain_volts, settle_share;
-        core_final = core_gain(hi_a);
-        settle_share = (core_final > 0.0 && s21_of_mode(hi_a) > 0.0) ? gain / s21_of_mode(hi_a) : 0.0;
-        core_out = compress(rf_in + noise_volts, CoreC3, CoreC5, CoreMax);
-        drain_volts = core_final * core_out;
+    always @(rf_in or gain or noise_volts or hi_a or powered) begin
+        real core_now, full, settle_share;
+        core_now = hi_a ? core_high : core_low;
+        full = core_now * (hi_a ? AvHigh : AvLow);
+        settle_share = (powered && full > 0.0) ? gain / full : 0.0;
         rf_out = settle_share * (hi_a ? AvHigh : AvLow)
-                 * compress(drain_volts, FollowerC3, FollowerC5, FollowerMax);
+                 * compress(core_now * compress(rf_in + noise_volts, CoreC3, CoreC5, CoreMax),
+                            FollowerC3, FollowerC5, FollowerMax);
     end
 
 endmodule

@@ -8,6 +8,9 @@ if {[info exists ::env(PDK_ROOT)]} {
 }
 set liberty $pdk_root/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__tt_025C_1v80.lib
 set out build/ctrl
+if {[info exists ::env(CTRL_OUT)]} {
+    set out $::env(CTRL_OUT)
+}
 
 # lpflow cells have extra rails and probe cells are for debug, so neither may appear here
 set dont_use {}

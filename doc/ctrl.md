@@ -118,6 +118,135 @@ synchroniser delay.
 Timing checks allow 3 ns either side, which catches a wrong period count. Each case prints one line, and
 the run closes with `N passed, N failed`. A failure makes vvp exit with code 1.
 
+## Random testbench and reset test
+
+Sign-off holds the logic to two figures from `tb/ctrl_tb.sh`: `failures`, which the row ctrl_bench
+requires to be 0, and `x_after_reset`, which ctrl_reset requires to be 0. The script synthesises gates
+from the RTL of the tree it runs in (`rtl/lna_ctrl.tcl` with its output folder in CTRL_OUT), then compiles
+and runs two testbenches, each on the RTL and on those gates with the kit's unit-delay cell models. It
+works in $SIGNOFF_DIR, or build/ctrl_tb when run by hand. `failures` adds up all four runs, and
+`x_after_reset` the two runs of the reset test. The script exits non-zero when a tool or source is
+missing, synthesis or a compile fails, vvp stops with an error or a log lacks exactly one count line. A
+run that finds failures exits 0, so that the figures decide.
+
+### Random testbench
+
+`ctrl_tb` (in `tb/ctrl_tb.sv`) puts the logic inside the real-number model, with the supplies at 1.8 V and
+no RF input, and drives en and mode from a fixed seed (4127) through 1,000 sequences, 15,657 clk periods in
+all. Pin edges fall anywhere in the clk period, on a 1 ps grid. Each sequence is drawn from the table
+below and ends with a hold of 3 to 6 periods (one time in three) or 13 to 20 periods, so rdy rises in most
+of them.
+
+| share | sequence |
+|---|---|
+| 30% | mode toggles |
+| 20% | en toggles |
+| 8% | both pins toggle, the second up to three periods after the first |
+| 12% | a pin changes back within three periods (within one period in half the cases), sometimes a third time |
+| 8% | en burst of 3 to 6 periods, or of less than three |
+| 8% | reset while enabled, 1 ns to four periods long, with rdy up or still settling |
+| 6% | clk stops three to five periods after en falls and runs again up to two periods before en rises, mode may move meanwhile |
+| 8% | pins held for 15 to 30 periods |
+
+We call a pin edge legal when the pin had held its previous level for three periods (93.75 ns) and rst_n
+had been high for as long. The logic promises its timing only for legal edges, so the latency and rdy-drop
+checks run on those alone. Every other check below holds whatever the pins do, and so the sequences that
+break the pins' rule check that nothing breaks. A latency check is dropped when the same pin moves again
+within 65 ns, since that edge was not legal after all.
+
+| check | when | limit |
+|---|---|---|
+| en_a latency | every legal en edge | en_a moves once, no earlier than 31.25 ns, and holds the new level at 65 ns |
+| hi_a latency | every legal edge of en AND mode | the same for hi_a |
+| rdy drop | every legal pin edge | rdy low at the next rising clk edge |
+| fast | a quarter period after every rising clk edge | high exactly when en_a is high and en_a or hi_a moved at that edge, or moved at the edge before with en_a high |
+| rdy never early | every rise of rdy | en and en_a high, at least 312.5 ns less 1.5 ns after en_a or hi_a last moved |
+| rdy liveness | every sample with en high, pins and rst_n still for 65 ns and en_a and hi_a still for 314 ns | rdy high |
+| gain | every change of the model's gain_db, every rise of rdy and every mode edge, while rdy is high | gain_db within 1 dB of 20 log10 of `xana.s21_of_mode(mode)` |
+| disabled | every sample with en low for 65 ns | en_a, hi_a, fast and rdy 0 |
+| reset | every sample in reset, and 1.5 ns after rst_n falls | all outputs 0 |
+| invariants | every sample | no unknown output, hi_a and rdy only with en_a, rdy only with en |
+| coverage | end of run | at least 10 of each checked event, and rdy high at the end |
+
+The 1.5 ns margins cover the 1 ns clk-to-q of the unit-delay models. The fast check compares fast with
+en_a and hi_a at every edge, which fixes the width of two periods, the edge on which the pulse starts and
+its restart on a second move. The never-early and liveness checks together place every rise of
+rdy after a legal hold at 312.5 ns after the last move, within 1.5 ns.
+
+The bench reads the final gains from `xana.s21_of_mode` at time 0, so it holds rdy to whatever parameters
+the model carries. A final gain that is not positive counts as a failure, because the gain check would
+then have nothing to compare with. The model's gain stays exactly constant once settled, so with correct
+logic the gain check judges about once per rise of rdy. With logic that lets rdy up early, it judges every
+0.1 ns step of the settling gain. Every gain check waits half a ps after its event. The bench runs at
+100 fs precision, and pins, clk and the model's 0.1 ns steps all fall on whole ps, so a check never races
+the pin edge that moves rdy.
+
+### Reset test
+
+`ctrl_reset_tb` (in `tb/ctrl_reset_tb.sv`) holds four copies of the logic, each with its own pins. Every
+flop and every pin starts unknown, and rst_n then takes the logic out of that state in four ways.
+
+| case | before reset | reset | after release |
+|---|---|---|---|
+| 0 | pins unknown, clk running | from 40 ns, pins low 5 ns later, released 7.3 ns after a clk edge | enable into high, mode to low, disable, enable, reset of half a period while enabled |
+| 1 | pins unknown | from 20 ns, pins high five edges later, released on a rising clk edge | mode to low and back, disable |
+| 2 | clk unknown for 30 ns, pins unknown | 6 ns long between two clk edges, pins known from its start | enable, mode to low, disable |
+| 3 | rst_n low from time 0 | released between edges after four edges | enable, mode to high, disable |
+
+Each case is sampled at both edges of every clk period, from its release and from the first edge that
+follows the reset taking effect (2 ns after rst_n falls, or the first rising clk edge in case 3, which the
+RTL needs as described under Reset and clock stop). Case 2 is also sampled 2 ns into its reset. Every
+unknown output at a sample adds one to `x_after_reset`, and a known output that is not 0 in reset adds one
+to `failures`. The test runs for 60 periods.
+
+### What is not checked
+
+- Metastability and real delays. Pins meet clk on a 1 ps grid in an event simulator, and a pin edge on a
+  clk edge resolves in whatever order Icarus takes. The kit's functional models have no setup, hold or
+  recovery checks, so a release of rst_n next to a clk edge only shows that no unknown value results.
+- The fall of rdy within a gate delay. The bench asks only for rdy low before the next clk edge, and the
+  functional gates have no delay.
+- The timing of en_a, hi_a and rdy after pin edges that break the pins' rule, beyond the checks that hold
+  for any input.
+- The model's RF path, noise and compression, a supply below 1.8 V and a clk that stops while en is high.
+- Unknown pins after release, and the transistor netlist of the logic (see Timing probes).
+
+### Last run
+
+`signoff sim signoff/lna.toml ctrl_tb --corner tt`, on the model's defaults of the tt fit (final gain
+12.652 dB in high mode and 6.137 dB in low mode):
+
+| run | failures | unknown outputs | CPU time |
+|---|---|---|---|
+| random testbench, RTL | 0 | | 4.8 s |
+| random testbench, gates | 0 | | 5.0 s |
+| reset test, RTL | 0 | 0 | 0.007 s |
+| reset test, gates | 0 | 0 | 0.016 s |
+| total, with synthesis | 0 | 0 | 11.3 s |
+
+Each random run checked 597 en_a and 476 hi_a latencies (31.33 to 62.50 ns on the RTL, 1 ns more on the
+gates), 1,106 drops of rdy, 710 starts of fast in 14,859 samples, 365 rises of rdy (339 of them at 312.5 ns
+after the last move, and the rest at pin edges that broke the pins' rule by returning to the level the
+logic still held), 2,642 samples with rdy due, 378 gain checks with rdy high, 6,195 samples with en low,
+91 resets and 71 clk stops.
+
+Two planted faults show that the figures can fail. Each was applied with `patch -p1` to a copy of rtl/, tb/,
+model/ and tests/ under build/ctrltry, and the script was run there.
+
+| fault | effect | failures | x_after_reset |
+|---|---|---|---|
+| `lna_ctrl_rdy_first_stage.patch` | rdy compares mode with the first synchroniser stage, so a mode change from a settled state lets rdy up again for a period with the old gain | 241, over the RTL and the gates with 1,000 sequences | 0 |
+| `lna_ctrl_sync_no_reset.patch` | the first synchroniser stage has no reset | 0 | 10 (4 on the RTL, 6 on the gates) |
+
+### Timing diagram
+
+![en, mode, clk, the outputs and the model's gain over an enable into high mode, a change to low mode and a disable](plots/timing.png)
+
+`ctrl_timing_tb`, the second top module in `tb/ctrl_tb.sv`, runs the model through a reset, an enable into
+high mode, a change to low mode and a disable, with every pin edge 2 ns after a clk edge, and dumps a VCD.
+`scripts/plot_timing.py` draws the diagram from it. The gain axis shows the 30 dB below the highest gain,
+and the off state sits on its lower edge.
+
 ## Timing probes
 
 `make ctrl-slice` runs `benches/ctrl_slice.sp`, the transistor netlist with the kit's tt models. clk runs at
