@@ -27,7 +27,7 @@ tt: ctrl extract
 
 # Crossings of the ranges, outside CI (doc/crossings.md records them)
 CROSSINGS := ss_cold_hv ff_hot_lv ss_rclow_cold ff_rchigh_cold tt_analog_high tt_analog_low
-CROSSING_BENCHES := sp_high sp_low noise startup settle_en settle_mode power pd
+CROSSING_BENCHES := sp_high sp_low noise startup settle_en settle_mode power pd model
 
 crossings: ctrl extract
 	signoff sim sweeps/crossings.toml $(CROSSING_BENCHES) --corner $(subst $(eval) ,$(comma),$(CROSSINGS)) \

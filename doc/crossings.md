@@ -5,9 +5,9 @@ The corners of the sign-off tie supply and temperature to the process (slow at 1
 other combinations too, so every bench that judges a row was run once outside CI at the crossings below,
 with `make crossings` (configuration `sweeps/crossings.toml`, which adds these corners to
 signoff/lna.toml). lna_core, bias_ref and mode_mirror are extracted, out_follower is a schematic and
-lna_ctrl runs as kit cells. The figures come from two `signoff sim` runs of that configuration on the
-circuits of commit 19517ba: the S-parameter, noise and start-up benches as of commit 603aaaf, and the
-settling, power and power-down benches as of commit 19517ba.
+lna_ctrl runs as kit cells. The figures come from one `signoff sim` run of that configuration with every
+bench (`-j 3`, build/crossings) and one of the model bench (build/crossings_model), on the design with the
+follower at 4 mA and Rd at 207 ohm (commit a2231cb).
 
 | crossing | process | vdda | vddd | temperature | resistors and capacitors |
 |---|---|---|---|---|---|
@@ -22,12 +22,12 @@ settling, power and power-down benches as of commit 19517ba.
 
 | crossing | S21 high | S11 high | NF | S21 low | S11 low | least K high / low | greatest Delta high / low | iref_ratio | start-up (ns) |
 |---|---|---|---|---|---|---|---|---|---|
-| ss_cold_hv | 16.36 | -12.16 | 3.51 | 8.89 | -8.59 | 13.6 / 13.4 | 0.903 / 0.856 | 1 | 28.4 |
-| ff_hot_lv | 16.23 | -11.47 | 3.99 | 10.30 | -8.73 | 12.3 / 13.7 | 0.945 / 0.918 | 1 | 26.8 |
-| ss_rclow_cold | 16.80 | -13.51 | 3.11 | 10.35 | -9.70 | 15.2 / 15.3 | 0.942 / 0.915 | 1 | 27.2 |
-| ff_rchigh_cold | 16.19 | -9.91 | 3.14 | 9.00 | -7.85 | 12.1 / 12.5 | 0.910 / 0.862 | 1 | 26.8 |
-| tt_analog_high | 16.84 | -12.10 | 3.73 | 10.22 | -8.80 | 12.5 / 12.6 | 0.928 / 0.892 | 1 | 27.8 |
-| tt_analog_low | 16.33 | -12.15 | 3.88 | 9.50 | -8.81 | 13.4 / 13.8 | 0.925 / 0.887 | 1 | 29.2 |
+| ss_cold_hv | 12.50 | -12.74 | 3.78 | 5.44 | -9.66 | 45.6 / 41.7 | 0.935 / 0.906 | 1 | 28.4 |
+| ff_hot_lv | 12.19 | -12.20 | 4.33 | 6.26 | -10.01 | 37.8 / 44.0 | 0.961 / 0.946 | 1 | 26.8 |
+| ss_rclow_cold | 12.22 | -13.62 | 3.42 | 6.00 | -11.01 | 52.8 / 47.0 | 0.959 / 0.944 | 1 | 27.2 |
+| ff_rchigh_cold | 12.75 | -10.75 | 3.40 | 5.80 | -8.88 | 38.8 / 39.9 | 0.941 / 0.912 | 1 | 26.8 |
+| tt_analog_high | 12.88 | -12.84 | 4.03 | 6.44 | -10.09 | 40.9 / 40.8 | 0.951 / 0.930 | 1 | 27.8 |
+| tt_analog_low | 12.39 | -12.79 | 4.19 | 5.79 | -9.98 | 43.2 / 44.2 | 0.949 / 0.927 | 1 | 29.2 |
 
 ## Settling, power and power-down
 
@@ -37,14 +37,33 @@ crossing.
 
 | crossing | settle_en settle_ns | settle_mode settle_ns | gain high / low after enable (dB) | fast_end_gap_mv | p_high_mw | p_low_mw | pd idd_ua at 85 C |
 |---|---|---|---|---|---|---|---|
-| ss_cold_hv | 57.083..83 | 73.833..86.333 | 16.264..16.265 / 8.7493 | 1.433..1.651 | 7.2389 | 3.2733 | 0.0044 |
-| ff_hot_lv | 52.083..84.667 | 65.5..71.75 | 16.241..16.241 / 10.288 | 0.4289..0.9195 | 13.057 | 5.9598 | 0.040 |
-| ss_rclow_cold | 62.917..91.333 | 70.917..76.75 | 16.75..16.751 / 10.278 | 0.7701..1.447 | 8.7445 | 4.0078 | 0.0037 |
-| ff_rchigh_cold | 99.167..123.83 | 123.42..123.83 | 16.184..16.185 / 8.9582 | 0.9144..1.1486 | 7.3523 | 3.3076 | 0.056 |
-| tt_analog_high | 58.75..87.167 | 68..75.5 | 16.853..16.853 / 10.213 | 1.4588..1.6254 | 10.669 | 4.8434 | 0.012 |
-| tt_analog_low | 55..86.75 | 69.667..77.583 | 16.266..16.267 / 9.3953 | 1.2029..1.304 | 8.8795 | 4.0237 | 0.0098 |
+| ss_cold_hv | 57.5..83.42 | 72.17..85.92 | 12.47..12.47 / 5.39 | 1.55..1.73 | 9.92 | 4.63 | 0.005 |
+| ff_hot_lv | 52.5..83.83 | 65.5..72.17 | 12.18..12.18 / 6.23 | 0.33..0.74 | 17.63 | 8.28 | 0.040 |
+| ss_rclow_cold | 65..92.17 | 70.5..76.75 | 12.20..12.20 / 5.97 | 0.74..0.79 | 11.99 | 5.65 | 0.004 |
+| ff_rchigh_cold | 99.17..123.4 | 123.4 | 12.75..12.75 / 5.77 | 0.99..1.20 | 9.93 | 4.61 | 0.056 |
+| tt_analog_high | 52.5..86.33 | 67.17..75.5 | 12.89..12.89 / 6.44 | 1.47..1.57 | 14.57 | 6.82 | 0.012 |
+| tt_analog_low | 55.42..85.5 | 68.83..78 | 12.34..12.34 / 5.72 | 0.88..1.19 | 12.09 | 5.65 | 0.010 |
 
-Every row of the specification holds at each crossing. The slowest settling is at ff_rchigh_cold
-(123.8 ns), where a single RF period read 1.04 dB low as fast fell, and the highest power is at
-ff_hot_lv (13.06 mW, limit 17). The worst input match is low mode at ff_rchigh_cold (-7.85 dB), where
-fast transistors meet high passives.
+Every row that the specification sets at every corner holds at each crossing. The slowest settling is at
+ff_rchigh_cold (123.4 ns), where a single RF period reads just over 1 dB low as fast falls, and the worst
+input match is low mode at ff_rchigh_cold (-8.88 dB), where fast transistors meet high passives.
+
+Power is a row of the typical corner only, and the crossings break it at one place. At ff_hot_lv (fast
+transistors and low passives at 1.7 V and 85 C) the constant-gm bias runs every current high, and high and
+low mode draw 17.63 and 8.28 mW against the typical limits of 17 and 7.6 mW. Before the follower's current
+was doubled for linearity, the same crossing drew 13.06 and 5.96 mW. The case is listed in signoff/pending.
+
+## Model at the crossings
+
+| crossing | S21 high, model / transistors (dB) | IIP3 (dBm) |
+|---|---|---|
+| ss_cold_hv | 12.491 / 12.497 | -9.71 |
+| ff_hot_lv | 12.195 / 12.194 | -5.00 |
+| ss_rclow_cold | 12.221 / 12.223 | -7.72 |
+| ff_rchigh_cold | 12.744 / 12.751 | -10.75 |
+| tt_analog_high | 12.877 / 12.878 | -7.11 |
+| tt_analog_low | 12.390 / 12.391 | -7.52 |
+
+The model agrees with the transistors within 0.01 dB at every crossing. The stretch row's IIP3 misses at
+ff_rchigh_cold as at ss_cold, because the high passives set a low bias current in the follower.
+
