@@ -180,14 +180,15 @@ added R16 to R21. Figures named here come from the run that the row names. Rows 
    * - R23
      - minor (stretch)
      - As R9 foresaw, the 2 mA follower gave a model IIP3 of -19.7 dBm at ss_cold.
-     - Follower sink doubled (4 mA high, 2 mA low) and Rd cut from 580 to 207 ohm, which spends about 4 dB
-       of the gain's surplus. IIP3 is -10.1 dBm at ss_cold, 0.14 dB short, and met at the other corners.
-       A further cut of Rd met it everywhere but left high-mode S21 within 1 dB of its limit under
-       mismatch, so it was not taken (linearity page).
+     - Follower sink raised to 3.5 mA in high mode (1.75 mA in low mode) and Rd cut from 580 to 207 ohm,
+       which spends about 4 dB of the gain's surplus. IIP3 is -11.2 dBm at ss_cold, 1.2 dB short, and met
+       at the other corners. A further cut of Rd, or 4 mA in the follower, came closer or met it, but
+       took high-mode S21 or low-mode power too close to their limits under mismatch (linearity page).
      - iip3_high (stretch), and signoff/pending.
    * - R24
      - serious
-     - With the follower at 2 mA in low mode, a 20-sample mismatch run put low-mode power at 6.79 mW in its
-       worst sample against 7.6 mW, so more follower current for linearity would break the power row.
-     - The follower's current stops at 4 mA and 2 mA. The trade for linearity is made in Rd instead.
-     - Rows power_low_mismatch and power_high_mismatch (20 samples).
+     - With the follower at 4 mA in high mode and 2 mA in low mode, a 200-sample mismatch run put low-mode
+       power at 7.56 mW in its worst sample against 7.6 mW (3.3 sigma from the mean).
+     - The follower's sink is 70:1 to the vbf diode (3.5 and 1.75 mA), which gave at most 7.04 mW in the
+       same 200 samples (4.8 sigma).
+     - Rows power_low_mismatch and power_high_mismatch (20 samples), and `make mc` (200 samples).

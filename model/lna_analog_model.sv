@@ -18,28 +18,28 @@ module lna_analog_model #(
     // Core with Ls, Ld and Rd: Y-parameters between its input pin and d
     parameter real Y11HighRe = 0.00451268,
     parameter real Y11HighIm = 0.0140065,
-    parameter real Y12HighRe = 8.08435e-05,
-    parameter real Y12HighIm = -0.000210902,
+    parameter real Y12HighRe = 8.08476e-05,
+    parameter real Y12HighIm = -0.000210889,
     parameter real Y21HighRe = 0.0122282,
     parameter real Y21HighIm = -0.0272144,
-    parameter real Y22HighRe = 0.00650995,
+    parameter real Y22HighRe = 0.00650993,
     parameter real Y22HighIm = -0.00354576,
     parameter real Y11LowRe = 0.00474007,
     parameter real Y11LowIm = 0.0154189,
-    parameter real Y12LowRe = 0.000340178,
-    parameter real Y12LowIm = -0.000101982,
+    parameter real Y12LowRe = 0.00034018,
+    parameter real Y12LowIm = -0.000101973,
     parameter real Y21LowRe = 0.0102877,
     parameter real Y21LowIm = -0.0124469,
-    parameter real Y22LowRe = 0.00654239,
+    parameter real Y22LowRe = 0.00654237,
     parameter real Y22LowIm = -0.00342941,
 
     // Follower: input admittance on d, and voltage on 50 ohm over the voltage on d
-    parameter real YfHighRe = -0.00011828,
-    parameter real YfHighIm = 0.00220143,
-    parameter real YfLowRe = -0.000125516,
-    parameter real YfLowIm = 0.00235464,
-    parameter real AvHigh = 0.601253,
-    parameter real AvLow = 0.519937,
+    parameter real YfHighRe = -0.00011479,
+    parameter real YfHighIm = 0.00222131,
+    parameter real YfLowRe = -0.000118648,
+    parameter real YfLowIm = 0.00238459,
+    parameter real AvHigh = 0.590101,
+    parameter real AvLow = 0.502916,
 
     // Added noise, as the noise figure of the core stage
     parameter real NfHighDb = 3.90241,
@@ -51,18 +51,18 @@ module lna_analog_model #(
 
     // Compression: y = x (1 + c3 x^2 + c5 x^4), x in volts at the stage's input, up to its largest
     // swept amplitude
-    parameter real CoreC3 = -4.63493,
-    parameter real CoreC5 = 42.9643,
+    parameter real CoreC3 = -4.63244,
+    parameter real CoreC5 = 42.7161,
     parameter real CoreMax = 0.177828,
-    parameter real FollowerC3 = -1.31896,
-    parameter real FollowerC5 = 0.414468,
+    parameter real FollowerC3 = -1.72651,
+    parameter real FollowerC5 = 1.24035,
     parameter real FollowerMax = 0.624701,
 
     // Settling of the gain, in ns
-    parameter real EnableDeadNs = 10.9711,
-    parameter real EnableTauNs = 7.68379,
-    parameter real ModeDeadNs = 9.75232,
-    parameter real ModeTauNs = 2.3527
+    parameter real EnableDeadNs = 10.8213,
+    parameter real EnableTauNs = 7.73307,
+    parameter real ModeDeadNs = 9.76451,
+    parameter real ModeTauNs = 2.33838
 ) (
     input  real  rf_in,
     output real  rf_out,

@@ -214,7 +214,7 @@ to `failures`. The test runs for 60 periods.
 ### Last run
 
 `signoff sim signoff/lna.toml ctrl_tb --corner tt`, on the model's defaults of the tt fit (final gain
-12.652 dB in high mode and 6.137 dB in low mode):
+12.490 dB in high mode and 5.843 dB in low mode):
 
 | run | failures | unknown outputs | CPU time |
 |---|---|---|---|

@@ -25,6 +25,7 @@ The Rd values are the resistor's own at tt, from an operating point of the kit's
 | 3 | and Rd 207 ohm (l = 3.8) | -7.3 / -10.1 / -7.7 / -8.2 | 11.91 (ss_cold) | 4.65 (ss_cold) | 5.17 (ss_hot) | 13.32 / 6.23 |
 | 4 | as 3, follower 300 um wide | -7.9 / -10.8 / -8.3 / -8.7 | 12.42 (ss_cold) | 5.01 (ss_cold) | 5.15 (ss_hot) | not run |
 | 5 | as 3, Rd 190 ohm (l = 3.4) | -6.9 / -9.7 / -7.2 / -7.7 | 11.41 (ss_cold) | 4.13 (ss_cold) | 5.22 (ss_hot) | 13.32 / 6.23 |
+| 6 | as 3, follower sink 350 um (70:1), so 3.5 mA high and 1.75 mA low | -8.4 / -11.2 / -8.7 / -9.1 | 11.71 (ss_cold) | 4.30 (ss_cold, model) | not run | 12.43 / 5.78 |
 
 Attempt 1 used the power rows' room in high mode and most of it in low mode. A 20-sample mismatch run of
 attempt 5 gave at most 14.47 and 6.79 mW, so more follower current would leave the low-mode mismatch row
@@ -33,6 +34,11 @@ the follower more linear, but the extra gain in front of the output costs as muc
 
 Attempt 5 meets the stretch row at every corner. Its 20-sample mismatch run at tt put high-mode S21 at
 10.99 dB in its worst sample, within 1 dB of the binding row, and the noise figure at ss_hot within 0.3 dB
-of its limit. We took attempt 3 instead, whose worst mismatch sample is 11.50 dB (sigma 0.35 dB) in high
-mode and 4.66 dB (sigma 0.50 dB) in low mode. Its IIP3 misses the stretch row at ss_cold by 0.14 dB and
-meets it at the other three corners. The row stays printed as unmet there, and is listed in signoff/pending.
+of its limit, so we did not take it. Attempt 3 missed the stretch row only at ss_cold, by 0.14 dB, but a
+200-sample mismatch run of it (`signoff sim signoff/lna.toml sp_high sp_low power --corner tt --samples
+200`) put low-mode power at 7.56 mW in its worst sample (mean 6.27 mW, sigma 0.40 mW), 3.3 sigma from the
+7.6 mW limit. Attempt 6 takes an eighth of the follower's current back. Its 200-sample power run gave at
+most 14.82 and 7.04 mW (low mode mean 5.82 mW, sigma 0.37 mW, 4.8 sigma from the limit).
+
+We took attempt 6. Its IIP3 misses the stretch row at ss_cold by 1.2 dB and meets it at the other three
+corners. The row stays printed as unmet there, and is listed in signoff/pending with this figure.

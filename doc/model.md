@@ -65,14 +65,15 @@ The defaults in `model/lna_analog_model.sv` are the typical fit, which the contr
 ## Figures
 
 `signoff sim signoff/lna.toml model --corner tt,ss_cold,ss_hot,ff_cold` on the design as it stands (extracted
-lna_core, bias_ref and mode_mirror, schematic out_follower) printed:
+lna_core, bias_ref and mode_mirror, schematic out_follower, follower at 3.5 mA) printed the figures below,
+and the CI run of the same design prints the same ones:
 
 | corner | S21 high, model (dB) | S21 high, transistors (dB) | difference (dB) | S21 low, model (dB) | IIP3 (dBm) | NF of the core stage (dB) | enable dead time / time constant (ns) |
 |---|---|---|---|---|---|---|---|
-| tt | 12.648 | 12.650 | 0.002 | 6.14 | -7.32 | 3.90 | 11.0 / 7.7 |
-| ss_cold | 11.908 | 11.915 | 0.007 | 4.65 | -10.14 | 3.76 | 22.2 / 10.5 |
-| ss_hot | 12.576 | 12.579 | 0.003 | 5.54 | -7.69 | 4.96 | 20.7 / 2.0 |
-| ff_cold | 12.837 | 12.839 | 0.003 | 6.80 | -8.16 | 2.83 | 6.9 / 6.6 |
+| tt | 12.484 | 12.487 | 0.004 | 5.84 | -8.42 | 3.90 | 10.8 / 7.7 |
+| ss_cold | 11.701 | 11.710 | 0.009 | 4.30 | -11.18 | 3.76 | 22.2 / 10.5 |
+| ss_hot | 12.383 | 12.387 | 0.004 | 5.19 | -8.71 | 4.96 | 20.7 / 2.1 |
+| ff_cold | 12.713 | 12.717 | 0.004 | 6.56 | -9.15 | 2.83 | 6.8 / 6.6 |
 
 The low-mode S21 of the model agrees with sp_low to within 0.01 dB at each corner of the same design.
 Each corner's run takes about 30 s of CPU.
@@ -82,7 +83,7 @@ Each corner's run takes about 30 s of CPU.
 `make compression` runs a stepped-power transient of the whole LNA in high mode beside the model bench at
 tt and draws both (extracted core, bias and mirror, schematic follower). The model follows the transistors
 to within 0.2 dB up to -10 dBm. Above that the model's curves run past their fitted range and it falls
-up to 1.1 dB faster. The transistors lose 1 dB at about -16 dBm.
+up to 1.1 dB faster. The transistors lose 1 dB at about -17 dBm.
 
 ## Tests
 
