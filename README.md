@@ -29,40 +29,40 @@ estimated wire loads, lna_ctrl runs as kit cells at transistor level, and the co
 models. signoff labels such runs "schematic" because one block is. The model rows come from the
 real-number model, whose parameters come from block benches at the same corner. Each figure is the worst
 over the corners tt, ss_cold, ss_hot and ff_cold, from `signoff run signoff/lna.toml` in the CI run of
-commit ae265a8 (a clean clone with an empty HOME), which ended SIGNOFF PASS. That clone had no shared lock
+commit f6956df (a clean clone with an empty HOME), which ended SIGNOFF PASS. That clone had no shared lock
 beside it, so signoff printed N/A for the lock there, and `signoff lock` in the work tree compared the
 locked files.
 
 | row | limit | worst | where | typical (tt) |
 |---|---|---|---|---|
-| High-mode S21 at 2.4 GHz | at least 10 dB | 11.92 dB | ss_cold | 12.65 dB |
-| High-mode NF at 2.4 GHz, estimated from `.noise` | at most 5.5 dB | 5.17 dB | ss_hot | 4.10 dB |
-| S11 over 2.4 to 2.5 GHz, high mode | at most -6 dB | -11.56 dB | ff_cold | -12.82 dB |
-| S11 over 2.4 to 2.5 GHz, low mode | at most -6 dB | -9.53 dB | ss_cold | -10.04 dB |
-| Low-mode S21 at 2.4 GHz | at least 3 dB | 4.65 dB | ss_cold | 6.13 dB |
-| Supply power, high mode, both rails | at most 17 mW | 13.32 mW | tt | 13.32 mW |
-| Supply power, low mode, both rails | at most 7.6 mW | 6.23 mW | tt | 6.23 mW |
+| High-mode S21 at 2.4 GHz | at least 10 dB | 11.71 dB | ss_cold | 12.49 dB |
+| High-mode NF at 2.4 GHz, estimated from `.noise` | at most 5.5 dB | 5.18 dB | ss_hot | 4.11 dB |
+| S11 over 2.4 to 2.5 GHz, high mode | at most -6 dB | -11.56 dB | ff_cold | -12.83 dB |
+| S11 over 2.4 to 2.5 GHz, low mode | at most -6 dB | -9.54 dB | ss_cold | -10.04 dB |
+| Low-mode S21 at 2.4 GHz | at least 3 dB | 4.30 dB | ss_cold | 5.84 dB |
+| Supply power, high mode, both rails | at most 17 mW | 12.43 mW | tt | 12.43 mW |
+| Supply power, low mode, both rails | at most 7.6 mW | 5.78 mW | tt | 5.78 mW |
 | Settling after enable, from the pin | at most 300 ns | 123.8 ns | tt | 99.6 to 123.8 ns |
 | Settling after a mode change, from the pin | at most 300 ns | 123.8 ns | tt | 123.8 ns |
-| Least Rollett K, 0.1 to 10 GHz, high / low mode | above 1 | 41.9 / 41.9 | tt / ss_hot | 41.9 / 42.4 |
-| Greatest \|Delta\|, 0.1 to 10 GHz, high / low mode | below 1 | 0.964 / 0.950 | ff_cold | 0.950 / 0.929 |
+| Least Rollett K, 0.1 to 10 GHz, high / low mode | above 1 | 42.1 / 42.1 | tt / ss_hot | 42.1 / 42.6 |
+| Greatest \|Delta\|, 0.1 to 10 GHz, high / low mode | below 1 | 0.962 / 0.946 | ff_cold | 0.947 / 0.923 |
 | Reference start-up, current over a copy at its operating point | 0.95 to 1.05 | 1.000 | every corner | 1.000 |
-| Gain through a whole burst with the logic acting (duty) | at least 10 dB | 12.63 dB | tt only | 12.63 dB |
-| Gain after settling with the logic acting (settle_en) | at least 10 dB | 11.87 dB | ss_cold | 12.63 dB |
-| S21 over 20 mismatch samples, high / low mode | at least 10 / 3 dB | 11.50 / 4.66 dB | tt | |
-| Power over 20 mismatch samples, high / low mode | at most 17 / 7.6 mW | 14.47 / 6.79 mW | tt | |
-| Model against transistors, high-mode S21 at 2.4 GHz (model) | at most 1 dB | 0.007 dB | ss_cold | 0.002 dB |
+| Gain through a whole burst with the logic acting (duty) | at least 10 dB | 12.47 dB | tt only | 12.47 dB |
+| Gain after settling with the logic acting (settle_en) | at least 10 dB | 11.66 dB | ss_cold | 12.47 dB |
+| S21 over 20 mismatch samples, high / low mode | at least 10 / 3 dB | 11.33 / 4.36 dB | tt | |
+| Power over 20 mismatch samples, high / low mode | at most 17 / 7.6 mW | 13.49 / 6.30 mW | tt | |
+| Model against transistors, high-mode S21 at 2.4 GHz (model) | at most 1 dB | 0.009 dB | ss_cold | 0.004 dB |
 | lna_ctrl random testbench failures (RTL and gates, Icarus) | 0 | 0 | no corner | |
 | lna_ctrl unknown outputs after reset (RTL and gates) | 0 | 0 | no corner | |
 | lna_ctrl routed on sky130hd, violations | 0 | 0 | flow | |
 | lna_ctrl setup / hold slack, slow corner, 5% derate | at least 0 ns | 0.207 / 0.688 ns | ss 1.6 V 100 C | |
 | lna_ctrl setup / hold slack, fast corner, 5% derate | at least 0 ns | 0.780 / 0.149 ns | ff 1.95 V -40 C | |
-| IIP3, high mode (stretch, model) | at least -10 dBm | -10.14 dBm, missed | ss_cold | -7.32 dBm |
+| IIP3, high mode (stretch, model) | at least -10 dBm | -11.18 dBm, missed | ss_cold | -8.42 dBm |
 | Power-down current at 85 C, both rails (stretch) | at most 1 uA | 0.056 uA | ff_cold at 85 C | 0.011 uA |
 
-The stretch row IIP3 misses at ss_cold by 0.14 dB and is met at the other corners. A further cut of Rd
-met it everywhere but left high-mode S21 within 1 dB of its limit under mismatch, so it was not taken
-(`doc/linearity.md`). The settling figures near 124 ns come from the single RF period in which fast falls.
+The stretch row IIP3 misses at ss_cold by 1.2 dB and is met at the other corners. Attempts that came
+closer took low-mode power or high-mode S21 too close to their limits under mismatch (`doc/linearity.md`).
+The settling figures near 124 ns come from the single RF period in which fast falls.
 All four planted faults are caught: two circuit faults (cascode_b_on_vca by power_low,
 follower_sink_w35 by s21_low, which also moves the model's S21 and IIP3), the layout fault of bias_ref by
 LVS, and two logic faults (lna_ctrl_rdy_first_stage by ctrl_bench, lna_ctrl_sync_no_reset by ctrl_reset).
@@ -79,8 +79,8 @@ The longer records (200 mismatch samples, ten samples of the enable settling, th
 of the enable edge and the compression sweep) are make targets, and their results are in the datasheet,
 `doc/crossings.md` and `doc/measurements.md`.
 
-The whole CI run (`bash .ci/run` on a clean clone of commit ae265a8, empty HOME, CI=true, 8 cores),
-`make` and `make test` included, took 525 s of wall time and 51.4 CPU minutes (3035 s user and 51 s
+The whole CI run (`bash .ci/run` on a clean clone of commit f6956df, empty HOME, CI=true, 8 cores),
+`make` and `make test` included, took 713 s of wall time and 67.5 CPU minutes (3990 s user and 63 s
 system, from `/usr/bin/time`). The CPU budget for the whole of CI is 75 minutes. `make test` printed 74
 passed, 0 failed.
 

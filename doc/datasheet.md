@@ -93,12 +93,12 @@ rises ten periods after the last change of en_a or hi_a. The control logic's pag
 | block | contents | current at tt (high, low, off) |
 |---|---|---|
 | lna_core | M1a 360 um and M1b 640 um with half-width cascodes, Cin 4 pF, Rb 4.7 kohm with its fast bypass, 2 pF bypasses on vca and vcb | 3.21, 1.28, 0 mA |
-| out_follower | 200 um nfet follower, 350 um sink at l = 0.5 (70:1 to the vbf diode), Cout 8 pF | @FOLHI@, @FOLLO@, 0 mA |
+| out_follower | 200 um nfet follower, 350 um sink at l = 0.5 (70:1 to the vbf diode), Cout 8 pF | 3.47, 1.76, 0 mA |
 | bias_ref | beta multiplier, start-up, power-down clamps | 31, 31, 0 uA |
 | mode_mirror | pgate diode at four times iref, cascoded replica of M1a for vg, replica legs for vca, vcb and vbf, fast-charge legs, pgate kick until iref is up | 192, 136, 0 uA |
 | lna_ctrl | 41 sky130_fd_sc_hd cells (12 flops) in simulation, 63 after the flow's buffers and clock tree | 5.3 uA clocked |
 
-Every current comes from a bench of the CI run of commit ae265a8, at tt. power prints the core's current
+Every current comes from a bench of the CI run of commit f6956df, at tt. power prints the core's current
 (the current in Ls) and vdda's whole current in each mode, startup prints bias_ref's supply current, and
 mode_mirror_alone prints the mirror's own supply current from a 10 uA reference. The follower's current is
 vdda's less the other three. lna_ctrl's figure reads a few percent high, because the power bench's 200 ps
@@ -111,39 +111,42 @@ vcb and vbf.
 ## Results
 
 Every figure is the worst over the sign-off corners tt, ss_cold, ss_hot and ff_cold from `signoff run
-signoff/lna.toml` in the CI run of commit ae265a8 (a clean clone, empty HOME), which ended SIGNOFF PASS.
+signoff/lna.toml` in the CI run of commit f6956df (a clean clone, empty HOME), which ended SIGNOFF PASS.
 lna_core, bias_ref and mode_mirror are extracted, out_follower is a schematic, lna_ctrl runs as standard
 cells at transistor level, and the two IIP3 and agreement rows come from the model.
 
 | row | limit | worst | where | typical (tt) |
 |---|---|---|---|---|
-| High-mode S21 at 2.4 GHz | at least 10 dB | 11.92 dB | ss_cold | 12.65 dB |
-| High-mode NF at 2.4 GHz, estimated from `.noise` | at most 5.5 dB | 5.17 dB | ss_hot | 4.10 dB |
-| S11 over 2.4 to 2.5 GHz, high mode | at most -6 dB | -11.56 dB | ff_cold | -12.82 dB |
-| S11 over 2.4 to 2.5 GHz, low mode | at most -6 dB | -9.53 dB | ss_cold | -10.04 dB |
-| Low-mode S21 at 2.4 GHz | at least 3 dB | 4.65 dB | ss_cold | 6.13 dB |
-| Supply power, high mode, both rails | at most 17 mW | 13.32 mW | tt | 13.32 mW |
-| Supply power, low mode, both rails | at most 7.6 mW | 6.23 mW | tt | 6.23 mW |
+| High-mode S21 at 2.4 GHz | at least 10 dB | 11.71 dB | ss_cold | 12.49 dB |
+| High-mode NF at 2.4 GHz, estimated from `.noise` | at most 5.5 dB | 5.18 dB | ss_hot | 4.11 dB |
+| S11 over 2.4 to 2.5 GHz, high mode | at most -6 dB | -11.56 dB | ff_cold | -12.83 dB |
+| S11 over 2.4 to 2.5 GHz, low mode | at most -6 dB | -9.54 dB | ss_cold | -10.04 dB |
+| Low-mode S21 at 2.4 GHz | at least 3 dB | 4.30 dB | ss_cold | 5.84 dB |
+| Supply power, high mode, both rails | at most 17 mW | 12.43 mW | tt | 12.43 mW |
+| Supply power, low mode, both rails | at most 7.6 mW | 5.78 mW | tt | 5.78 mW |
 | Settling after enable, from the pin | at most 300 ns | 123.8 ns | tt | 99.6 to 123.8 ns |
 | Settling after a mode change, from the pin | at most 300 ns | 123.8 ns | tt | 123.8 ns |
-| Least Rollett K, 0.1 to 10 GHz, high / low mode | above 1 | 41.9 / 41.9 | tt / ss_hot | 41.9 / 42.4 |
-| Greatest \|Delta\|, 0.1 to 10 GHz, high / low mode | below 1 | 0.964 / 0.950 | ff_cold | 0.950 / 0.929 |
+| Least Rollett K, 0.1 to 10 GHz, high / low mode | above 1 | 42.1 / 42.1 | tt / ss_hot | 42.1 / 42.6 |
+| Greatest \|Delta\|, 0.1 to 10 GHz, high / low mode | below 1 | 0.962 / 0.946 | ff_cold | 0.947 / 0.923 |
 | Reference start-up, current over a copy at its operating point | 0.95 to 1.05 | 1.000 | every corner | 1.000 |
-| Gain through a whole burst with the logic acting (duty) | at least 10 dB | 12.63 dB | tt only | 12.63 dB |
-| Gain after settling with the logic acting (settle_en) | at least 10 dB | 11.87 dB | ss_cold | 12.63 dB |
-| S21 over 20 mismatch samples, high / low mode | at least 10 / 3 dB | 11.50 / 4.66 dB | tt | |
-| Power over 20 mismatch samples, high / low mode | at most 17 / 7.6 mW | 14.47 / 6.79 mW | tt | |
-| Model against transistors, high-mode S21 (model) | at most 1 dB | 0.007 dB | ss_cold | 0.002 dB |
-| lna_ctrl testbench failures, unknown outputs after reset | 0, 0 | 0, 0 | no corner | |
-| lna_ctrl routed: violations, setup / hold slack slow, setup / hold slack fast | 0, at least 0 ns | 0, 0.207 / 0.688, 0.780 / 0.149 ns | flow corners | |
-| IIP3, high mode (stretch, model) | at least -10 dBm | -10.14 dBm, missed | ss_cold | -7.32 dBm |
+| Gain through a whole burst with the logic acting (duty) | at least 10 dB | 12.47 dB | tt only | 12.47 dB |
+| Gain after settling with the logic acting (settle_en) | at least 10 dB | 11.66 dB | ss_cold | 12.47 dB |
+| S21 over 20 mismatch samples, high / low mode | at least 10 / 3 dB | 11.33 / 4.36 dB | tt | |
+| Power over 20 mismatch samples, high / low mode | at most 17 / 7.6 mW | 13.49 / 6.30 mW | tt | |
+| Model against transistors, high-mode S21 at 2.4 GHz (model) | at most 1 dB | 0.009 dB | ss_cold | 0.004 dB |
+| lna_ctrl random testbench failures (RTL and gates, Icarus) | 0 | 0 | no corner | |
+| lna_ctrl unknown outputs after reset (RTL and gates) | 0 | 0 | no corner | |
+| lna_ctrl routed on sky130hd, violations | 0 | 0 | flow | |
+| lna_ctrl setup / hold slack, slow corner, 5% derate | at least 0 ns | 0.207 / 0.688 ns | ss 1.6 V 100 C | |
+| lna_ctrl setup / hold slack, fast corner, 5% derate | at least 0 ns | 0.780 / 0.149 ns | ff 1.95 V -40 C | |
+| IIP3, high mode (stretch, model) | at least -10 dBm | -11.18 dBm, missed | ss_cold | -8.42 dBm |
 | Power-down current at 85 C, both rails (stretch) | at most 1 uA | 0.056 uA | ff_cold at 85 C | 0.011 uA |
 
 The settling figures near 124 ns come from the single RF period in which fast falls. At ss_cold enable
 settles in 77.5 to 105 ns and a mode change in 74 to 87 ns, and at ss_hot in 60 to 86 ns. 1 ns before each
 fast window ends, the bias nodes lie within 0.3 to 5.4 mV of their final values (fast_end_gap_mv).
 The crossings of the ranges (crossings page) hold every corner row. Power, a row of the typical corner,
-exceeds its limits at the crossing ff_hot_lv (17.6 and 8.3 mW), which is listed in signoff/pending.
+exceeds its low-mode limit at the crossing ff_hot_lv (7.71 mW), which is listed in signoff/pending.
 
 ## Curves
 
@@ -231,12 +234,12 @@ block benches at the same corner (`model` bench), and the model is compared with
 
 | corner | S21 high, model / transistors (dB) | S21 low, model (dB) | IIP3 (dBm) | NF of the core stage (dB) |
 |---|---|---|---|---|
-| tt | 12.648 / 12.650 | 6.135 | -7.32 | 3.90 |
-| ss_cold | 11.908 / 11.915 | 4.654 | -10.14 | 3.76 |
-| ss_hot | 12.576 / 12.579 | 5.536 | -7.69 | 4.96 |
-| ff_cold | 12.837 / 12.839 | 6.797 | -8.16 | 2.83 |
+| tt | 12.484 / 12.487 | 5.841 | -8.42 | 3.90 |
+| ss_cold | 11.701 / 11.710 | 4.304 | -11.18 | 3.76 |
+| ss_hot | 12.383 / 12.387 | 5.192 | -8.71 | 4.96 |
+| ff_cold | 12.713 / 12.717 | 6.558 | -9.15 | 2.83 |
 
-These are the model bench's figures in the CI run of commit ae265a8. The low-mode S21 matches sp_low within
+These are the model bench's figures in the CI run of commit f6956df. The low-mode S21 matches sp_low within
 0.01 dB at every corner, although the row compares high mode only. The testbench of lna_ctrl runs inside the
 model at its tt parameters (control logic page).
 
@@ -252,7 +255,26 @@ took low-mode power within 3.3 sigma of its limit under mismatch, and less Rd to
 
 ## Mismatch
 
-@MISMATCH@
+CI runs 20 fixed seeds at tt on S21 and power in both modes. `make mc` runs the longer records below, at
+tt with the kit's mismatch models and fixed seeds, on the extracted blocks (out_follower schematic), at
+commit f6956df's circuits (`sp_high sp_low power --samples 200`, and `sweeps/mismatch.toml settle_en
+--samples 10` as its own run).
+
+| figure | samples | least | mean | sigma | greatest | limit |
+|---|---|---|---|---|---|---|
+| High-mode S21 | 200 | 11.33 dB | 12.46 dB | 0.41 dB | 13.52 dB | at least 10 dB |
+| Low-mode S21 | 200 | 4.09 dB | 5.82 dB | 0.60 dB | 7.34 dB | at least 3 dB |
+| High-mode power | 200 | 10.66 mW | 12.52 mW | 0.76 mW | 14.82 mW | at most 17 mW |
+| Low-mode power | 200 | 4.85 mW | 5.82 mW | 0.37 mW | 7.04 mW | at most 7.6 mW |
+| Settling after enable, three enables a sample | 10 | 53.3 ns | 81.7 ns | 21.0 ns | 123.8 ns | at most 300 ns |
+
+Every sample met every limit. The nearest are low-mode power, 4.8 sigma from its limit, and low-mode S21,
+4.7 sigma. The power spread comes mostly from bias_ref's pmos mirror, which sets iref and so every leg's
+current, and the follower's share of it is why low-mode power, not high, sets how far the follower's
+current could go. Under mismatch the fast legs' aim is no longer exact, because each fast replica
+mismatches its main replica. The largest bias-node gap at the end of a fast window came to 16.9 mV over
+the ten settling samples (sigma 3.8 mV), against 2.2 mV without mismatch, and the settling stayed within
+123.8 ns.
 
 ## Layouts
 
@@ -267,8 +289,8 @@ control logic's from the stock OpenROAD flow (`bash flow/lna_ctrl.sh`, flow page
 
 ## Bench run times
 
-The whole of CI (`.ci/run` on a clean clone of commit ae265a8, 8 cores) took 525 s of wall time and
-51.4 CPU minutes, the README gives the details. CPU time of single runs at tt with the extracted blocks, one
+The whole of CI (`.ci/run` on a clean clone of commit f6956df, 8 cores) took 713 s of wall time and
+67.5 CPU minutes, the README gives the details. CPU time of single runs at tt with the extracted blocks, one
 at a time on this machine kind (measurements page, section on the time step): settle_en 299 s, settle_mode
 236 s, duty 255 s and power 34 s. The model bench takes about 30 s a corner, the flow script 75 s, ctrl_tb
 11 s, pd about 11 s, and startup, sp_high, sp_low and noise a few seconds each. Every bench keeps the logic

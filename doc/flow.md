@@ -80,8 +80,8 @@ lna_ctrl (section Operation), at a corner 0.1 V below the specification's supply
 
 ## Results
 
-The last run was `signoff sim` of the bench ctrl_flow at tt, from a configuration that adds the bench
-to the LNA's own (signoff/lna.toml), on commit 6727d3c with the flow files not yet committed.
+The figures below are the bench ctrl_flow's in the CI run of commit f6956df (`signoff run
+signoff/lna.toml` on a clean clone). The first run of the script, before it was committed, gave the same.
 
 | figure | value | limit |
 |---|---|---|
