@@ -95,14 +95,6 @@ def iip3_amplitude(a1, a3):
     return math.sqrt(4.0 / 3.0 * abs(a1 / a3))
 
 
-def cascade_iip3_amplitude(gain1, c3_first, gain2, c3_second):
-    """Input intercept of stage 1 (gain1, c3 = a3/a1 in its input's units) into stage 2, as amplitude."""
-    total = c3_first + gain1 ** 2 * c3_second
-    if total == 0:
-        raise FitError("third-order terms cancel, so no intercept")
-    return math.sqrt(4.0 / 3.0 / abs(total))
-
-
 # Settling
 
 def first_order_settling(time, value, event, end):

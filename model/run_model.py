@@ -17,7 +17,7 @@ import fit  # noqa: E402
 from fit import FitError, MeasureError  # noqa: E402
 
 ROOT = os.path.abspath(os.path.join(HERE, ".."))
-FREQ = 2.4e9
+FREQ = fit.lna_measure.SPOT_HZ
 STEP_PERIODS = 16
 SKIP_PERIODS = 8
 SWEEP_STEPS = 16

@@ -12,7 +12,7 @@ sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), ".."
 import fit  # noqa: E402
 import run_model  # noqa: E402
 
-FREQ = 2.4e9
+FREQ = fit.lna_measure.SPOT_HZ
 CASES = os.path.join(os.path.dirname(os.path.abspath(__file__)), "cases")
 
 
@@ -55,14 +55,6 @@ class OddCurve(unittest.TestCase):
         response = fit.step_fundamentals(time, signal, FREQ, 16, 12, 8)
         _, a3, _, _ = fit.fit_odd_curve(drive, response)
         self.assertGreater(a3, 0)
-
-    def test_cascade_refers_the_second_stage_to_the_input(self):
-        # A linear first stage of gain 10 into a second stage with c3 = -1 acts like c3 = -100 at its input
-        alone = fit.iip3_amplitude(1.0, -100.0)
-        self.assertAlmostEqual(fit.cascade_iip3_amplitude(10.0, 0.0, 1.0, -1.0), alone, places=9)
-        # Unequal stages in both orders
-        self.assertLess(fit.cascade_iip3_amplitude(10.0, -1.0, 1.0, -1.0),
-                        fit.cascade_iip3_amplitude(1.0, -1.0, 10.0, -1.0) * 10.0)
 
     def test_dbm_round_trip(self):
         self.assertAlmostEqual(fit.dbm_of_amplitude(fit.amplitude_of_dbm(-17.0)), -17.0, places=9)

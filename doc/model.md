@@ -88,7 +88,7 @@ up to 1.1 dB faster. The transistors lose 1 dB at about -17 dBm.
 ## Tests
 
 tests/test_model_fit.py checks the fitting code on waveforms with a known answer (a cubic of known IIP3 and
-gain, the 3 dB shift when the cubic doubles, the sign of an expanding curve, a cascade referred to its input,
+gain, the 3 dB shift when the cubic doubles, the sign of an expanding curve,
 first-order steps of known dead time and time constant in both directions) and on inputs that must fail
 (short, unordered, negative or non-finite sweeps, a flat or unsettled step, a missing, garbled or off-carrier
 ac file, and an lna_analog with a coil missing).
