@@ -79,10 +79,12 @@ The longer records (200 mismatch samples, ten samples of the enable settling, th
 of the enable edge and the compression sweep) are make targets, and their results are in the datasheet,
 `doc/crossings.md` and `doc/measurements.md`.
 
-The whole CI run (`bash .ci/run` on a clean clone of commit f6956df, empty HOME, CI=true, 8 cores),
-`make` and `make test` included, took 713 s of wall time and 67.5 CPU minutes (3990 s user and 63 s
-system, from `/usr/bin/time`). The CPU budget for the whole of CI is 75 minutes. `make test` printed 74
-passed, 0 failed.
+The last whole CI run (`bash .ci/run` on a clean clone of commit 8c6b916, empty HOME, CI=true, 8 cores),
+`make` and `make test` included, took 555 s of wall time and 55.0 CPU minutes (3251 s user and 49 s
+system, from `/usr/bin/time`). The CPU budget for the whole of CI is 75 minutes. `make test` printed 73
+passed, 0 failed, and all four configurations ended SIGNOFF PASS with the same figures as the run of
+f6956df above. 8c6b916 changes only the model's fitting code and its tests. The run of f6956df took 713 s
+and 67.5 CPU minutes on the same circuits, and the difference between the two was not traced.
 
 Rows not met, and cases outside CI that miss a typical-corner row, are listed in `signoff/pending` with the
 reason for each. It holds the stretch row IIP3 at ss_cold and the power at the crossing ff_hot_lv.

@@ -289,8 +289,8 @@ control logic's from the stock OpenROAD flow (`bash flow/lna_ctrl.sh`, flow page
 
 ## Bench run times
 
-The whole of CI (`.ci/run` on a clean clone of commit f6956df, 8 cores) took 713 s of wall time and
-67.5 CPU minutes, the README gives the details. CPU time of single runs at tt with the extracted blocks, one
+The whole of CI (`.ci/run` on a clean clone of commit 8c6b916, 8 cores) took 555 s of wall time and
+55.0 CPU minutes, the README gives the details. CPU time of single runs at tt with the extracted blocks, one
 at a time on this machine kind (measurements page, section on the time step): settle_en 299 s, settle_mode
 236 s, duty 255 s and power 34 s. The model bench takes about 30 s a corner, the flow script 75 s, ctrl_tb
 11 s, pd about 11 s, and startup, sp_high, sp_low and noise a few seconds each. Every bench keeps the logic
