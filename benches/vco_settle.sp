@@ -1,0 +1,38 @@
+* settle: LO amplitude after an enable and after each mode change, lna_ctrl's outputs from kit buffers
+.include $ROOT/blocks/coil.spice
+.include $ROOT/blocks/vco_analog.spice
+.option klu
+.include $ROOT/benches/vco_drive.inc
+.include $ROOT/benches/vco_loads.inc
+
+* Supplies
+* The run starts from zero with uic and the supplies rising over a few ns,
+* because every operating-point method drove the varactor model out of range
+* on the way at some corner.
+.func vstep(t0) {0.5 + 0.5 * tanh((time - t0) / 0.3n)}
+bvdda vdda 0 v = {vdd} * vstep(2n)
+bvddb vddb 0 v = {vdd} * vstep(2n)
+bvddd vddd 0 v = {vddd} * vstep(2n)
+
+* Pins as lna_ctrl drives them
+* Enable into high mode at 20 ns, high to low at 300 ns, low to high at 580 ns,
+* disable at 860 ns and enable into low mode at 900 ns. fast is high for two
+* clk periods from each of these edges. Each edge of en_a and hi_a lies 65 ns
+* after its pin, two clk periods and a clock-to-output delay, the longest
+* synchroniser delay; the measurement adds that back.
+ben ens 0 v = {vddd} * (rising(20n) - rising(860n) + rising(900n))
+bhi his 0 v = {vddd} * (rising(20n) - rising(300n) + rising(580n) - rising(860n))
+bfast fss 0 v = {vddd} * (rising(20n) - rising(82.5n) + rising(300n) - rising(362.5n)
++ + rising(580n) - rising(642.5n) + rising(900n) - rising(962.5n))
+vtune vtune 0 0.9
+
+xdut vtune en_a hi_a fast lo_p lo_n vdda vddb 0 vco_analog
+
+.control
+set wr_vecnames
+set wr_singlescale
+save lo_p lo_n en_a hi_a xdut.vo_p xdut.vo_n
+tran 20p 1180n 0 20p uic
+wrdata settle.txt lo_p lo_n en_a hi_a xdut.vo_p xdut.vo_n
+.endc
+.end
