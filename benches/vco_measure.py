@@ -5,6 +5,7 @@ import argparse
 import importlib.util
 import math
 import os
+import re
 import sys
 
 # Keep OpenBLAS to one thread. Runs share the machine, and these arrays are too small to gain from more.
@@ -437,6 +438,41 @@ def measure_top(path, diff, low_ghz, high_ghz):
     ]
 
 
+# Frequency in windows
+
+def measure_windows(path, diff, windows):
+    """Frequency and amplitude over each named window (name, start, stop in ns), e.g. one per mode."""
+    data = load_transient(path)
+    time = data.scale
+    signal = difference(data, diff)
+    figures = []
+    for name, start_ns, stop_ns in windows:
+        start, stop = start_ns * 1e-9, stop_ns * 1e-9
+        if not (time[0] <= start < stop <= time[-1]):
+            raise MeasureError(f"{data.path}: window {name} ({start_ns:g} to {stop_ns:g} ns) is not inside the run")
+        found = periods(time, signal, start, stop)
+        amplitude = window_amplitude(time, signal, found, start, stop)
+        alive = len(found) >= LEAST_PERIODS and amplitude >= DEAD_AMPLITUDE_V
+        figures.append((f"f_{name}_ghz", found.frequency() * 1e-9 if alive else 0.0))
+        figures.append((f"amp_{name}_v", amplitude))
+    return figures
+
+
+def parse_windows(texts):
+    windows = []
+    for text in texts:
+        parts = text.split(":")
+        try:
+            if len(parts) != 3 or not re.fullmatch(r"[a-z][a-z0-9_]*", parts[0]):
+                raise ValueError
+            windows.append((parts[0], float(parts[1]), float(parts[2])))
+        except ValueError:
+            raise MeasureError(f"window {text!r} is not NAME:START_NS:STOP_NS") from None
+    if len({name for name, _, _ in windows}) != len(windows):
+        raise MeasureError("two windows share a name")
+    return windows
+
+
 # Command line
 
 def build_parser():
@@ -457,6 +493,11 @@ def build_parser():
     settle.add_argument("--pin-latency-ns", type=float, required=True, help="delay from the pin to en_a and hi_a")
     settle.add_argument("--floor-v", type=float, default=SETTLE_FLOOR_V, help="least final amplitude of a live mode")
 
+    window = commands.add_parser("window", help="frequency and amplitude over named time windows")
+    window.add_argument("file")
+    window.add_argument("--diff", nargs=2, required=True, metavar=("A", "B"))
+    window.add_argument("--at", nargs="+", required=True, metavar="NAME:START_NS:STOP_NS")
+
     top = commands.add_parser("top", help="frequency and rdy timing of the whole VCO")
     top.add_argument("file")
     top.add_argument("--diff", nargs=2, required=True, metavar=("A", "B"))
@@ -473,6 +514,8 @@ def main(argv=None):
                                    arguments.start_ns)
         elif arguments.command == "settle":
             figures = measure_settle(arguments.file, arguments.diff, arguments.pin_latency_ns, arguments.floor_v)
+        elif arguments.command == "window":
+            figures = measure_windows(arguments.file, arguments.diff, parse_windows(arguments.at))
         else:
             figures = measure_top(arguments.file, arguments.diff, *arguments.expect_ghz)
         print_figures(figures)

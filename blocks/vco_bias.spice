@@ -41,7 +41,8 @@ xpr x vcm vtr vdda sky130_fd_pr__pfet_01v8_lvt w=12 l=0.35 nf=3 ad=1.74 as=2.32 
 xpcl vcm pb vdda vdda sky130_fd_pr__pfet_01v8 w=10 l=0.5 nf=5 ad=1.45 as=2.03 pd=12.9 ps=16.06
 xpch vch pb vdda vdda sky130_fd_pr__pfet_01v8 w=14 l=0.5 nf=7 ad=2.03 as=2.61 pd=16.9 ps=20.06
 xpsh vcm hib vch vdda sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=2 ad=0.58 as=1.16 pd=5.16 ps=8.32
-xncm vcm vcm vss vss sky130_fd_pr__nfet_01v8_lvt w=6 l=0.15 nf=3 ad=0.87 as=1.16 pd=7.74 ps=10.32
+xncm vcm vcm ncs vss sky130_fd_pr__nfet_01v8_lvt w=6 l=0.15 nf=3 ad=0.87 as=1.16 pd=7.74 ps=10.32
+xncs ncs en_a vss vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 nf=2 ad=1.45 as=2.9 pd=12.9 ps=25.8
 xhinvp hib hi_a vdda vdda sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xhinvn hib hi_a vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
 
@@ -102,13 +103,16 @@ xpbb vbb pb vdda vdda sky130_fd_pr__pfet_01v8 w=20 l=0.5 nf=10 ad=2.9 as=3.19 pd
 xnbb vbb vbb vss vss sky130_fd_pr__nfet_01v8 w=8 l=0.5 nf=4 ad=1.16 as=1.74 pd=10.32 ps=13.48
 
 * Power-down clamps
+* x and vcm go to vdda with vloop, and vcm's diode opens at its source, so
+* that no path is left through the OTA's pair. With x and vcm at vss the
+* pair conducted backwards from the clamped vloop, 170 uA.
 xcpb pb en_a vdda vdda sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xcvl vloop en_a vdda vdda sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xcvt vtail en_a vdda vdda sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xchd hold enb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xcni iref enb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xcx x enb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xcvcm vcm enb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xcx x en_a vdda vdda sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xcvcm vcm en_a vdda vdda sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xcbb vbb enb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * Estimated wire loads
