@@ -20,7 +20,12 @@ bvddd vddd 0 v = {vddd} * vstep(2n)
 ben ens 0 v = {vddd} * rising(10n)
 bhi his 0 v = {vddd} * (rising(10n) - rising(200n))
 bfast fss 0 v = {vddd} * (rising(10n) - rising(72.5n) + rising(200n) - rising(262.5n))
-vtune vtune 0 0.9
+* vtune through the loop filter's output, as in the tuning decks. Driven
+* ideally, the varactors' internal node ran out of the model's range in some
+* mismatch samples.
+vtune vtune_src 0 0.9
+rvt vtune_src vtune 100
+cvt vtune 0 20p
 
 xdut vtune en_a hi_a fast lo_p lo_n vdda vddb 0 vco_analog
 

@@ -53,13 +53,18 @@ def open_bias(netlist_text):
     start = end = None
     for number, line in enumerate(lines):
         tokens = line.split()
-        if tokens[:2] == [".subckt", BIAS]:
-            start = number
-        elif start is not None and tokens[:1] == [".ends"]:
+        if start is None:
+            if tokens[:2] == [".subckt", BIAS]:
+                start = number
+        elif tokens[:1] == [".subckt"]:
+            raise MeasureError(f"{BIAS} has no .ends before the next .subckt")
+        elif tokens[:1] == [".ends"]:
             end = number
             break
-    if start is None or end is None:
+    if start is None:
         raise MeasureError(f"no subcircuit {BIAS} in the netlist")
+    if end is None:
+        raise MeasureError(f"{BIAS} has no .ends")
 
     body = []
     moved = 0
@@ -130,6 +135,7 @@ DECK = """* replica loop of vco_bias, broken at the replica tail's gate
 .include cells.spice
 .include bias_open.spice
 .include {root}/blocks/coil.spice
+.include {root}/blocks/vco_analog.spice
 
 vdda vdda 0 {{vdd}}
 vddb vddb 0 {{vdd}}
@@ -151,7 +157,7 @@ xbias iref en_a hi_a fast vtail vbb vdda 0 vloop vlg vco_bias_open
 vinj vlg vloop dc 0 ac 1
 iinj 0 vlg dc 0 ac 0
 xcore vo_p vo_n vtune vtail vdda 0 vco_core
-xlt vo_p vo_n coil l=5n
+xlt vo_p vo_n coil l={{vco_tank_l}}
 xbuf vo_p vo_n lo_p lo_n vbb vddb 0 vco_buffer
 rlp lo_p 0 50
 rln lo_n 0 50
@@ -205,7 +211,8 @@ def prepare(run):
 
 
 def ngspice(run):
-    if not os.path.isfile(os.path.join(os.environ.get("SPICE_USERINIT_DIR", ""), ".spiceinit")):
+    init = os.environ.get("SPICE_USERINIT_DIR")
+    if not init or not os.path.isfile(os.path.join(init, ".spiceinit")):
         raise MeasureError("SPICE_USERINIT_DIR holds no .spiceinit; run the bench through signoff")
     log = os.path.join(run, "loop.log")
     with open(log, "w", encoding="utf-8") as handle:

@@ -45,6 +45,10 @@ LEAST_PERIODS = 5
 SETTLE_BAND_DB = 1.0
 FINAL_WINDOW_S = 50e-9
 LEAST_EVENT_SEGMENT_S = 100e-9
+
+# lna_ctrl lowers hi_a with en_a, a few ns apart through two buffers. A mode edge this
+# close before a fall of en_a belongs to the disable and starts no settling segment.
+DISABLE_GUARD_S = 5e-9
 SETTLE_FLOOR_V = 0.05
 TOP_WINDOW_S = 100e-9
 TOP_FLOOR_V = 0.05
@@ -362,6 +366,10 @@ def events_and_ends(time, enable, mode):
     enable_rise, enable_fall = logic_edges(time, enable, threshold)
     mode_edges = np.sort(np.concatenate(logic_edges(time, mode, threshold)))
     enabled = np.interp(mode_edges, time, enable) > threshold
+    if len(enable_fall):
+        following = np.searchsorted(enable_fall, mode_edges)
+        next_fall = np.append(enable_fall, math.inf)[following]
+        enabled &= next_fall - mode_edges > DISABLE_GUARD_S
     events = np.sort(np.concatenate([enable_rise, mode_edges[enabled]]))
     boundaries = np.sort(np.concatenate([events, enable_fall, [time[-1]]]))
     ends = [float(boundaries[np.searchsorted(boundaries, event, side="right")]) if event < time[-1] else event

@@ -1,5 +1,6 @@
 * vco_pnoise: oscillating VCO with charge injections into the tank and impulses on vtail
 .include $ROOT/blocks/coil.spice
+.include $ROOT/blocks/vco_analog.spice
 
 * Supplies and static control
 vdda vdda 0 {vdd}
@@ -18,7 +19,7 @@ xref en_a iref vdda 0 bias_ref
 xbias iref en_a hi_a fast vtail vbb vdda 0 vco_bias
 vinj vtail_core vtail pwl(0 0 $TAIL)
 xcore vo_p vo_n vtune vtail_core vdda 0 vco_core
-xlt vo_p vo_n coil l=5n
+xlt vo_p vo_n coil l={vco_tank_l}
 xbuf vo_p vo_n lo_p lo_n vbb vddb 0 vco_buffer
 
 * Held vtail

@@ -1,5 +1,6 @@
 * vco_pnoise_noise: noise at the core's vtail input with vtail held, at the balanced operating point
 .include $ROOT/blocks/coil.spice
+.include $ROOT/blocks/vco_analog.spice
 
 * KLU gives wrong .noise results in this ngspice, so Sparse is used.
 .options sparse
@@ -21,7 +22,7 @@ xref en_a iref vdda 0 bias_ref
 xbias iref en_a hi_a fast vtail vbb vdda 0 vco_bias
 vinj vtail_core vtail 0 ac 1
 xcore vo_p vo_n vtune vtail_core vdda 0 vco_core
-xlt vo_p vo_n coil l=5n
+xlt vo_p vo_n coil l={vco_tank_l}
 xbuf vo_p vo_n lo_p lo_n vbb vddb 0 vco_buffer
 
 * Held vtail, sampled and held as in vco_pnoise.sp

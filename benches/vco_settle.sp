@@ -24,7 +24,12 @@ ben ens 0 v = {vddd} * (rising(20n) - rising(860n) + rising(900n))
 bhi his 0 v = {vddd} * (rising(20n) - rising(300n) + rising(580n) - rising(860n))
 bfast fss 0 v = {vddd} * (rising(20n) - rising(82.5n) + rising(300n) - rising(362.5n)
 + + rising(580n) - rising(642.5n) + rising(900n) - rising(962.5n))
-vtune vtune 0 0.9
+* vtune through the loop filter's output, as in the tuning decks. Driven
+* ideally, the varactors' internal node ran out of the model's range in some
+* mismatch samples.
+vtune vtune_src 0 0.9
+rvt vtune_src vtune 100
+cvt vtune 0 20p
 
 xdut vtune en_a hi_a fast lo_p lo_n vdda vddb 0 vco_analog
 

@@ -1,4 +1,9 @@
 * vco_analog: the VCO's analog blocks and tank coil
+
+* Tank inductance
+* The benches that wire the leaf blocks themselves take the coil from here.
+.param vco_tank_l=5.5n
+
 .subckt vco_analog vtune en_a hi_a fast lo_p lo_n vdda vddb vss
 
 * Bias
@@ -7,10 +12,11 @@ xref en_a iref vdda vss bias_ref
 xbias iref en_a hi_a fast vtail vbb vdda vss vco_bias
 
 * Tank
-* 5 nH across the tank leaves about 1.7 pF a node at 2.44 GHz, and its
-* loss gives about 420 ohm across at Q = 5.4.
+* 6 nH across the tank leaves about 1.4 pF a node at 2.44 GHz, and its
+* loss gives about 500 ohm across at Q = 5.4. 5 nH gave 20% less swing,
+* and the LO in low mode fell under -15 dBm at the ss corners.
 xcore vo_p vo_n vtune vtail vdda vss vco_core
-xlt vo_p vo_n coil l=5n
+xlt vo_p vo_n coil l={vco_tank_l}
 
 * Output
 xbuf vo_p vo_n lo_p lo_n vbb vddb vss vco_buffer

@@ -56,7 +56,10 @@ xrx x vcm vss sky130_fd_pr__res_high_po w=0.35 l=10
 * lvt pmos input, since x and vcm sit near 0.6 V and the standard pfet
 * left the OTA's tail in triode at ss_cold. x drives the diode side, so a
 * rise of x raises vloop and weakens the tail.
-xot ot pb vdda vdda sky130_fd_pr__pfet_01v8 w=16 l=0.5 nf=8 ad=2.32 as=2.9 pd=19.16 ps=22.32
+* The tail's 40 uA slews the tail gate and hold capacitor, about 3 pF,
+* from the clamp at vdda in some 60 ns once fast has ended. At 20 uA low
+* mode started 50 ns later at ss_cold.
+xot ot pb vdda vdda sky130_fd_pr__pfet_01v8 w=32 l=0.5 nf=16 ad=4.64 as=5.22 pd=37.16 ps=41.74
 xop1 od x ot vdda sky130_fd_pr__pfet_01v8_lvt w=8 l=1 nf=2 ad=1.16 as=2.32 pd=10.32 ps=16.64
 xop2 vloop vcm ot vdda sky130_fd_pr__pfet_01v8_lvt w=8 l=1 nf=2 ad=1.16 as=2.32 pd=10.32 ps=16.64
 xom1 od od vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
@@ -89,16 +92,21 @@ xob ot fastb vdda vdda sky130_fd_pr__pfet_01v8 w=16 l=0.5 nf=4 ad=2.32 as=2.9 pd
 * The switch joins vtail to the loop inside the window. Outside it vtail
 * holds on its capacitor, since any resistor small enough to track would
 * carry the OTA's and its own noise onto the tail, and the core turns tail
-* noise into frequency noise through the varactors. The half-size dummy
-* takes back the switch's channel charge as the window closes.
+* noise into frequency noise through the varactors. Half-size dummies take
+* back the switch's channel charge as the window closes. The pmos half is
+* needed at the first enable, where vtail starts at vdda from its clamp:
+* the nfet alone could not pass it down, and at ss_cold low mode started
+* some 150 ns late.
 xsw vloop wide vtail vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xswp vloop wideb vtail vdda sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xdum vtail wideb vtail vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xdump vtail wide vtail vdda sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xcf vdda vtail vdda vdda sky130_fd_pr__pfet_01v8 w=10 l=12 ad=2.9 as=2.9 pd=20.58 ps=20.58
 
 * Buffer bias
-* 25 uA from the pmos mirror into the diode that the buffer's sinks copy
-* 75:1, 1.9 mA a side at tt. The constant-gm iref falls about 30% at
-* ss_cold, and the buffer still needs about 1.2 mA a side there.
+* 25 uA from the pmos mirror into the diode that vco_buffer copies onto its
+* own rail, 76:1 in all, 1.9 mA a side at tt. The constant-gm iref falls
+* about 30% at ss_cold, and the buffer still needs about 1.2 mA a side there.
 xpbb vbb pb vdda vdda sky130_fd_pr__pfet_01v8 w=20 l=0.5 nf=10 ad=2.9 as=3.19 pd=24.58 ps=26.52
 xnbb vbb vbb vss vss sky130_fd_pr__nfet_01v8 w=8 l=0.5 nf=4 ad=1.16 as=1.74 pd=10.32 ps=13.48
 

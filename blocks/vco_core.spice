@@ -1,12 +1,13 @@
-* vco_core: complementary cross-coupled LC core with a triode pmos tail
+* vco_core: complementary cross-coupled LC core with a pmos tail
 .subckt vco_core vo_p vo_n vtune vtail vdda vss
 
 * Tail
-* Two halves of 150/0.5 in 5 um fingers, one either side of the pairs. lvt,
-* so that at ss_cold the OTA in vco_bias can hold the tail's gate clear of
-* vss. At 1.8 mA the tail sits near the edge of triode at tt with about
-* 0.45 V across it, and in triode at the slow corners, so the swing is left
-* to the tank. vco_bias copies one finger of it.
+* Two halves of 150/0.5 in 5 um fingers, one either side of the pairs.
+* vco_bias copies one finger of it. At 6 uA/um the tail runs in saturation
+* at every corner in both modes (0.5 to 0.7 V across it, about 0.3 V of
+* overdrive). A triode tail would need some 25 uA/um, so a tail sized for
+* high mode leaves low mode, at 40% of the current, in saturation again,
+* and the core has no mode pin to switch half of it off.
 xtl vt vtail vdda vdda sky130_fd_pr__pfet_01v8 w=150 l=0.5 nf=30 ad=21.75 as=22.475 pd=166.5 ps=172.1
 xtr vt vtail vdda vdda sky130_fd_pr__pfet_01v8 w=150 l=0.5 nf=30 ad=21.75 as=22.475 pd=166.5 ps=172.1
 
@@ -28,18 +29,20 @@ xn2 vo_n vo_p vss vss sky130_fd_pr__nfet_01v8_lvt w=60 l=0.15 nf=30 ad=8.7 as=9.
 * Gate on vtune, well on the tank, so the C-V step falls near vtune = 0.9 V,
 * mid-range. Units of 5/0.25: the gate poly runs along w, so a wider finger
 * loses Q fast (about 14 at 5 um, 7 at 10 um, 2.4 at 20 um in accumulation).
-* Two devices of vm = 32 on each node, 64 units, about 0.55 pF of swing. The
-* kit's model scales its mismatch with vm as for separate units.
-xvp1 vtune vo_p vss sky130_fd_pr__cap_var_lvt w=5 l=0.25 vm=32
-xvp2 vtune vo_p vss sky130_fd_pr__cap_var_lvt w=5 l=0.25 vm=32
-xvn1 vtune vo_n vss sky130_fd_pr__cap_var_lvt w=5 l=0.25 vm=32
-xvn2 vtune vo_n vss sky130_fd_pr__cap_var_lvt w=5 l=0.25 vm=32
+* Two devices of vm = 28 on each node, 56 units. At Cmax their Q of 9 to 15
+* costs tank swing, so they are no more than the corners need: 2.25 to
+* 2.55 GHz at tt in high mode. The kit's model scales its mismatch with vm
+* as for separate units.
+xvp1 vtune vo_p vss sky130_fd_pr__cap_var_lvt w=5 l=0.25 vm=28
+xvp2 vtune vo_p vss sky130_fd_pr__cap_var_lvt w=5 l=0.25 vm=28
+xvn1 vtune vo_n vss sky130_fd_pr__cap_var_lvt w=5 l=0.25 vm=28
+xvn2 vtune vo_n vss sky130_fd_pr__cap_var_lvt w=5 l=0.25 vm=28
 
 * Fixed tank capacitance
 * Two MIMs across the tank with their plates swapped, so each node sees the same
-* bottom plate. 0.42 pF across is 0.84 pF on each node for the differential mode.
-xcf1 vo_p vo_n sky130_fd_pr__cap_mim_m3_1 w=8.2 l=8.2
-xcf2 vo_n vo_p sky130_fd_pr__cap_mim_m3_1 w=8.2 l=8.2
+* bottom plate. Their size centres the band between ss_cold and ss_hot.
+xcf1 vo_p vo_n sky130_fd_pr__cap_mim_m3_1 w=7.4 l=7.4
+xcf2 vo_n vo_p sky130_fd_pr__cap_mim_m3_1 w=7.4 l=7.4
 
 * Estimated wire loads
 cwp vo_p vss 25f

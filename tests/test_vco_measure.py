@@ -433,14 +433,15 @@ def settle_envelope(time, tau_start, tau_mode, mode_edge_s=MODE_EDGE_S):
     return np.where((time < EN_RISE_S) | (time > EN_FALL_S), 0.0, envelope)
 
 
-def settle_run(path, tau_start, tau_mode, mode_edge_s=MODE_EDGE_S, enable_rises=(EN_RISE_S, EN_AGAIN_S)):
+def settle_run(path, tau_start, tau_mode, mode_edge_s=MODE_EDGE_S, enable_rises=(EN_RISE_S, EN_AGAIN_S),
+               mode_low_edge_s=MODE_LOW_EDGE_S):
     time = uneven_grid(SETTLE_END_S, seed=2)
     signal = settle_envelope(time, tau_start, tau_mode, mode_edge_s) * np.sin(2 * np.pi * OSC_HZ * time)
 
     # The oscillator stays dead after the second enable, with a 1 mV residue
     signal = np.where(time > EN_AGAIN_S, 1e-3 * np.sin(2 * np.pi * OSC_HZ * time), signal)
     enable = logic(time, enable_rises, [EN_FALL_S])
-    mode = logic(time, [mode_edge_s], [MODE_LOW_EDGE_S])
+    mode = logic(time, [mode_edge_s], [mode_low_edge_s])
     write_wrdata(path, time, [("lo_p", 0.9 + 0.5 * signal), ("lo_n", 0.9 - 0.5 * signal), ("en_a", enable),
                               ("hi_a", mode)])
 
@@ -505,6 +506,19 @@ class SettleTests(Folder):
         write_wrdata(self.folder / "settle.txt", time, [("lo_p", signal), ("lo_n", low), ("en_a", low),
                                                        ("hi_a", logic(time, [100e-9], []))])
         self.assertFails("settle", "settle.txt", "--diff", *LO, "--pin-latency-ns", "2", message="no event")
+
+    def test_mode_falling_with_the_disable(self):
+        # hi_a falls 2 ns before en_a, as lna_ctrl's two buffers may have it: no event
+        settle_run(self.folder / "settle.txt", 15e-9, 6e-9)
+        plain = self.measure("settle", "settle.txt", "--diff", *LO, "--pin-latency-ns", str(LATENCY_NS))
+        settle_run(self.folder / "settle.txt", 15e-9, 6e-9, mode_low_edge_s=EN_FALL_S - 2e-9)
+        early = self.measure("settle", "settle.txt", "--diff", *LO, "--pin-latency-ns", str(LATENCY_NS))
+        self.assertEqual(early, plain)
+
+    def test_mode_edge_before_the_guard_counts(self):
+        # 10 ns before the disable the mode edge is an event, and its segment is too short
+        settle_run(self.folder / "settle.txt", 15e-9, 6e-9, mode_low_edge_s=EN_FALL_S - 10e-9)
+        self.assertFails("settle", "settle.txt", "--diff", *LO, "--pin-latency-ns", "2", message="shorter than 100")
 
     def test_short_segment_fails(self):
         settle_run(self.folder / "settle.txt", 15e-9, 6e-9, mode_edge_s=EN_RISE_S + 80e-9)
@@ -619,6 +633,97 @@ class BadInputTests(Folder):
         result = run_command("top", "top.txt", "--diff", *TANK, folder=self.folder)
         self.assertEqual(result.returncode, 2)
         self.assertEqual(result.stdout, "")
+
+
+# Frequency in windows
+
+WINDOW_END_S = 200e-9
+WINDOW_CHANGE_S = 100e-9
+FAST = (2.52e9, 0.35)
+SLOW = (2.31e9, 0.15)
+EARLY = "early:60:90"
+LATE = "late:150:190"
+
+
+def window_run(path, first, second):
+    """A tone of (frequency, amplitude) first, then second from WINDOW_CHANGE_S on, with a continuous phase."""
+    time = uneven_grid(WINDOW_END_S, seed=6)
+    later = time >= WINDOW_CHANGE_S
+    frequency = np.where(later, second[0], first[0])
+    amplitude = np.where(later, second[1], first[1])
+    signal = amplitude * np.sin(2 * np.pi * cycles(time, frequency) + 0.7)
+    write_wrdata(path, time, [("xdut.vo_p", 0.9 + 0.5 * signal), ("xdut.vo_n", 0.9 - 0.5 * signal)])
+
+
+class WindowTests(Folder):
+    def window(self, *windows):
+        return self.measure("window", "window.txt", "--diff", *TANK, "--at", *windows)
+
+    def assertTone(self, found, name, tone):
+        frequency_hz, amplitude_v = tone
+        self.assertAlmostEqual(found[f"f_{name}_ghz"], frequency_hz * 1e-9, delta=1e-4)
+
+        # The mean over periods reads at most 1.2% low at 20 points a period
+        self.assertLessEqual(found[f"amp_{name}_v"], amplitude_v * (1 + 1e-9))
+        self.assertGreater(found[f"amp_{name}_v"], amplitude_v * 0.988)
+
+    def test_two_windows_in_both_orders(self):
+        for first, second in ((FAST, SLOW), (SLOW, FAST)):
+            window_run(self.folder / "window.txt", first, second)
+            for windows in ((EARLY, LATE), (LATE, EARLY)):
+                with self.subTest(first=first, windows=windows):
+                    pairs = self.window(*windows)
+                    names = [window.split(":")[0] for window in windows]
+                    self.assertEqual([name for name, _ in pairs],
+                                     [figure for name in names for figure in (f"f_{name}_ghz", f"amp_{name}_v")])
+                    found = dict(pairs)
+                    self.assertTone(found, "early", first)
+                    self.assertTone(found, "late", second)
+
+    def test_dead_window_reads_zero(self):
+        window_run(self.folder / "window.txt", FAST, (SLOW[0], 0.005))
+        found = dict(self.window(EARLY, LATE))
+        self.assertTone(found, "early", FAST)
+        self.assertEqual(found["f_late_ghz"], 0.0)
+        self.assertLessEqual(found["amp_late_v"], 0.005 * (1 + 1e-9))
+        self.assertGreater(found["amp_late_v"], 0.005 * 0.988)
+
+        # Under five whole periods reads 0 GHz as well, and keeps its amplitude
+        found = dict(self.window("short:60:61.5"))
+        self.assertEqual(found["f_short_ghz"], 0.0)
+        self.assertAlmostEqual(found["amp_short_v"], FAST[1], delta=0.01)
+
+    def test_window_outside_the_run_fails(self):
+        window_run(self.folder / "window.txt", FAST, SLOW)
+        for window in ("late:150:250", "start:-5:30", "late:190:150", "late:150:150", "late:nan:190"):
+            with self.subTest(window=window):
+                self.assertFails("window", "window.txt", "--diff", *TANK, "--at", EARLY, window,
+                                 message="is not inside the run")
+
+    def test_malformed_window_fails(self):
+        window_run(self.folder / "window.txt", FAST, SLOW)
+        for window in ("late:150", "late:150:190:200", "Late:150:190", "late:150ns:190", ":150:190", "9:150:190",
+                       "late 150 190"):
+            with self.subTest(window=window):
+                self.assertFails("window", "window.txt", "--diff", *TANK, "--at", EARLY, window,
+                                 message="is not NAME:START_NS:STOP_NS")
+
+    def test_repeated_name_fails(self):
+        window_run(self.folder / "window.txt", FAST, SLOW)
+        self.assertFails("window", "window.txt", "--diff", *TANK, "--at", "late:60:90", LATE,
+                         message="two windows share a name")
+
+    def test_bad_files_fail(self):
+        cases = [
+            ("missing.txt", "missing"),
+            (CASES / "vco_header_only.txt", "header only"),
+            (CASES / "vco_garbled.txt", "not a number"),
+        ]
+        for name, message in cases:
+            with self.subTest(name=str(name)):
+                self.assertFails("window", str(name), "--diff", *TANK, "--at", "early:0:0.05", message=message)
+        self.assertFails("window", str(CASES / "vco_no_control.txt"), "--diff", "xdut.vo_p", "xdut.vo_x", "--at",
+                         "early:0:0.05", message="no vector xdut.vo_x")
 
 
 if __name__ == "__main__":

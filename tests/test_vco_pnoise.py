@@ -245,7 +245,7 @@ x3 vt vtail vdda vdda sky130_fd_pr__pfet_01v8
     def test_rewired_deck_fails(self):
         folder = Path(tempfile.mkdtemp(prefix="vco_pnoise_deck_"))
         self.addCleanup(shutil.rmtree, folder, True)
-        text = (ROOT / "benches" / "vco_pnoise.sp").read_text().replace("coil l=5n", "coil l=4n")
+        text = (ROOT / "benches" / "vco_pnoise.sp").read_text().replace("coil l={vco_tank_l}", "coil l=4n")
         (folder / "vco_pnoise.sp").write_text(text)
         with self.assertRaisesRegex(vco_pnoise.BenchError, "xlt"):
             vco_pnoise.check_wiring(str(folder / "vco_pnoise.sp"))
