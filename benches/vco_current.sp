@@ -1,7 +1,9 @@
 * current: supply current of the core, vco_bias and bias_ref in each mode, and the frequency
 .include $ROOT/blocks/coil.spice
 .include $ROOT/blocks/vco_analog.spice
-.option klu
+* Sparse rather than KLU: with KLU one mismatch sample in twenty had Newton
+* throw a varactor's internal node out of the model's range at start-up.
+.option sparse
 .include $ROOT/benches/vco_drive.inc
 .include $ROOT/benches/vco_loads.inc
 

@@ -165,7 +165,7 @@ rln lo_n 0 50
 .control
 * Operating points by a transient from zero only: the plain Newton, gmin and
 * source stepping each drove the varactor model out of range at some corner.
-optran 0 0 0 100p 200n 0
+optran 0 0 0 100p 150n 0
 set wr_vecnames
 set wr_singlescale
 {runs}

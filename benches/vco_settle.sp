@@ -36,8 +36,10 @@ xdut vtune en_a hi_a fast lo_p lo_n vdda vddb 0 vco_analog
 .control
 set wr_vecnames
 set wr_singlescale
+* 40 ps, eight points a period: the settling times agree with a 20 ps run
+* within 0.3 ns at tt, for 30% less CPU.
 save lo_p lo_n en_a hi_a xdut.vo_p xdut.vo_n
-tran 20p 1180n 0 20p uic
+tran 40p 1180n 0 40p uic
 wrdata settle.txt lo_p lo_n en_a hi_a xdut.vo_p xdut.vo_n
 .endc
 .end

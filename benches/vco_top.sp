@@ -2,7 +2,10 @@
 .include $ROOT/blocks/coil.spice
 .include $ROOT/blocks/vco_analog.spice
 .include $ROOT/blocks/vco_top.spice
-.option klu
+* Sparse rather than KLU, because with KLU the run stopped with "timestep too
+* small" as the core's tail turned on, Newton throwing the varactors' internal
+* nodes some 100 V off (cosh overflow), at a 10 ps step and with gear as well.
+.option sparse
 .include $ROOT/benches/vco_loads.inc
 
 .param tck=31.25n
@@ -33,7 +36,7 @@ set wr_singlescale
 save rdy xdut.xana.vo_p xdut.xana.vo_n
 * uic: every operating-point method drove the varactor model out of range on
 * the way at some corner.
-tran 20p 600n 0 20p uic
+tran 20p 520n 0 20p uic
 wrdata top.txt rdy xdut.xana.vo_p xdut.xana.vo_n
 .endc
 .end

@@ -18,10 +18,10 @@ xnh xh iref vss vss sky130_fd_pr__nfet_01v8 w=14 l=1 nf=7 ad=2.03 as=2.61 pd=16.
 xsh x hi_a xh vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=2 ad=0.58 as=1.16 pd=5.16 ps=8.32
 
 * OTA and buffer bias leg
-* Eight fingers sink 20 uA from the pmos diode, whose gate biases the OTA
-* tail and the buffer's reference.
-xnb pb iref vss vss sky130_fd_pr__nfet_01v8 w=16 l=1 nf=8 ad=2.32 as=2.9 pd=19.16 ps=22.32
-xpb pb pb vdda vdda sky130_fd_pr__pfet_01v8 w=16 l=0.5 nf=8 ad=2.32 as=2.9 pd=19.16 ps=22.32
+* Four fingers sink 10 uA from the pmos diode, whose gate biases the OTA
+* tail, the common-mode reference and the buffer's reference.
+xnb pb iref vss vss sky130_fd_pr__nfet_01v8 w=8 l=1 nf=4 ad=1.16 as=1.74 pd=10.32 ps=13.48
+xpb pb pb vdda vdda sky130_fd_pr__pfet_01v8 w=8 l=0.5 nf=4 ad=1.16 as=1.74 pd=10.32 ps=13.48
 
 * Forced replica of the tail
 * One finger of the tail, 1:60 of the core, carries exactly the mode legs'
@@ -104,10 +104,10 @@ xdump vtail wide vtail vdda sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 p
 xcf vdda vtail vdda vdda sky130_fd_pr__pfet_01v8 w=10 l=12 ad=2.9 as=2.9 pd=20.58 ps=20.58
 
 * Buffer bias
-* 25 uA from the pmos mirror into the diode that vco_buffer copies onto its
-* own rail, 76:1 in all, 1.9 mA a side at tt. The constant-gm iref falls
-* about 30% at ss_cold, and the buffer still needs about 1.2 mA a side there.
-xpbb vbb pb vdda vdda sky130_fd_pr__pfet_01v8 w=20 l=0.5 nf=10 ad=2.9 as=3.19 pd=24.58 ps=26.52
+* 12.5 uA from the pmos mirror into the diode that vco_buffer copies 2:1
+* onto its own rail. The buffer's sinks carry 2.3 mA a side at tt from it.
+* The constant-gm iref falls about 30% at ss_cold, and so do they.
+xpbb vbb pb vdda vdda sky130_fd_pr__pfet_01v8 w=10 l=0.5 nf=5 ad=1.45 as=2.03 pd=12.9 ps=16.06
 xnbb vbb vbb vss vss sky130_fd_pr__nfet_01v8 w=8 l=0.5 nf=4 ad=1.16 as=1.74 pd=10.32 ps=13.48
 
 * Power-down clamps

@@ -2,30 +2,30 @@
 .subckt vco_buffer vo_p vo_n lo_p lo_n vbb vdda vss
 
 * Input coupling
-* One 24 um MIM unit a side, 1.2 pF, against about 120 fF at the follower's
-* gate: 0.4 dB of loss. 1.8 pF lost only 0.2 dB, but took twice the charge
-* through the feeds after every enable and mode change. Top plates on the
-* tank, so the bottom plates' substrate capacitance sits behind the coupling.
+* One 30 um MIM unit a side, 1.8 pF, against about 170 fF at the follower's
+* gate: 0.8 dB of loss. Top plates on the tank, so the bottom plates'
+* substrate capacitance sits behind the coupling.
 xcinp vo_p gp sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 xcinn vo_n gn sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 
 * Gate feeds
-* About 20 kohm from vgb to each gate, 26 ns with the coupling capacitor.
+* About 20 kohm from vgb to each gate, 37 ns with the coupling capacitor.
 * Each loads its tank node with 20 kohm, 2% of the tank's loss.
 xrgp vgb gp vss sky130_fd_pr__res_high_po w=1.41 l=86
 xrgn vgb gn vss sky130_fd_pr__res_high_po w=1.41 l=86
 
 * Followers
-* lvt at 1.5 mA gives 9 to 11% more gain into 50 ohm than the standard nfet at
-* the ss corners. 110 um holds the small-signal tank load to 119 fF a side at
-* ss_hot. Each further 10 um adds about 6 fF and only 0.1 dB of output.
+* lvt gives 9 to 11% more gain into 50 ohm than the standard nfet at the ss
+* corners. 200 um against 110 um gained about 0.4 dB of LO in low mode at
+* ss_cold, for some 50 fF more on each tank node.
 xmfp vdda gp sp vss sky130_fd_pr__nfet_01v8_lvt w=200 l=0.15 nf=40 ad=29 as=30.45 pd=211.6 ps=222.2
 xmfn vdda gn sn vss sky130_fd_pr__nfet_01v8_lvt w=200 l=0.15 nf=40 ad=29 as=30.45 pd=211.6 ps=222.2
 
 * Current sinks
-* 304 fingers of 2 um, 19:1 of the local diode xmnd (16 fingers at 100 uA),
-* 1.9 mA a side at tt and 1.3 mA at ss_cold, where the constant-gm iref is
-* about 30% down. l = 0.5 holds the copy within 4% over the corners at the
+* 368 fingers of 2 um, 23:1 of the local diode xmnd (16 fingers at 100 uA),
+* 2.3 mA a side at tt and 1.6 mA at ss_cold, where the constant-gm iref is
+* about 30% down. Low mode's LO at ss_cold needs about 1.2 mA of peak load
+* current, and at 1.3 mA the sinks ran into the class-A limit. l = 0.5 holds the copy within 4% over the corners at the
 * sinks' lower drain voltage (0.58 V against 0.70 V); at l = 0.15 it moved
 * by 10%.
 * ngspice picks the model bin from the total width, so a diode under 7 um
@@ -35,7 +35,7 @@ xmsp sp vbs vss vss sky130_fd_pr__nfet_01v8 w=736 l=0.5 nf=368 ad=106.72 as=107.
 xmsn sn vbs vss vss sky130_fd_pr__nfet_01v8 w=736 l=0.5 nf=368 ad=106.72 as=107.3 pd=842.72 ps=847.3
 
 * Sink gate filter
-* 2 kohm into the sinks' own 3.6 pF of gate, 7 ns. Keeps the sinks' drain
+* 2 kohm into the sinks' own 4.4 pF of gate, 9 ns. Keeps the sinks' drain
 * swing, coupled back through their gate-drain capacitance, off the diode.
 xrbs vbd vbs vss sky130_fd_pr__res_high_po w=1.41 l=8
 
@@ -52,13 +52,13 @@ xcon3 sn lo_n sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 xcon4 sn lo_n sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 
 * Bias on the buffer's own rail
-* vbb carries only the 25 uA reference of vco_bias and drives three small
-* gates, so it is there within a few ns of iref. xmbn copies it 1:1 into the
+* vbb carries only the 12.5 uA reference of vco_bias and drives three small
+* gates, so it is there within a few ns of iref. xmbn copies it 2:1 into the
 * pmos diode, whose copies feed the sinks' diode 4:1 (100 uA) and the gate
 * reference 3:1 (75 uA). With the sinks' 3.6 pF of gate on vbb itself and
 * 10 uA into the gate reference, the LO took some 500 ns to come up after an
 * enable and 150 ns after a mode change, which moves the tank's common mode.
-xmbn pb vbb vss vss sky130_fd_pr__nfet_01v8 w=8 l=0.5 nf=4 ad=1.16 as=1.74 pd=9.16 ps=13.74
+xmbn pb vbb vss vss sky130_fd_pr__nfet_01v8 w=16 l=0.5 nf=8 ad=2.32 as=2.9 pd=17.16 ps=22.32
 xmbp1 pb pb vdda vdda sky130_fd_pr__pfet_01v8 w=4 l=0.5 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16
 xmbp2 pb pb vdda vdda sky130_fd_pr__pfet_01v8 w=4 l=0.5 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16
 xmps vbd pb vdda vdda sky130_fd_pr__pfet_01v8 w=32 l=0.5 nf=16 ad=4.64 as=5.22 pd=37.16 ps=41.74
