@@ -46,6 +46,13 @@ mc: ctrl extract
 plots:
 	python3 scripts/plots.py --runs build/tt --out doc/plots sparameters_tt settle_en_tt
 
+# VCO tuning and settling plots from a run of signoff/vco.toml (needs Matplotlib)
+VCO_RUNS ?= build/signoff/vco
+
+.PHONY: vco-plots
+vco-plots:
+	python3 scripts/vco_plots.py --runs $(VCO_RUNS) --out doc/plots
+
 # Datasheet curves, outside CI: S-parameters and noise at the sign-off corners, settling at tt
 # signoff sim empties its --out folder, so the two sets of runs keep their own folders.
 DATASHEET_CORNERS := tt ss_cold ss_hot ff_cold

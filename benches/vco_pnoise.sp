@@ -33,7 +33,10 @@ lfeed vheld feed 1meg
 rfeed feed vtail 1e15
 
 * Without a start near the balanced point, the op's first Newton steps overflow
-* the varactor model's cosh and ngspice reports an error.
+* the varactor model's cosh and ngspice reports an error. At ff_cold in low
+* mode they still did with the default gmin of 1e-12 S, and not at 1e-11 S,
+* which moves the held vtail by under 2 uV.
+.options sparse gmin=1e-11
 .nodeset v(vo_p)=0.7 v(vo_n)=0.7 v(vtail)=0.55
 
 * Start-up kick and injections

@@ -2,8 +2,10 @@
 .include $ROOT/blocks/coil.spice
 .include $ROOT/blocks/vco_analog.spice
 
-* KLU gives wrong .noise results in this ngspice, so Sparse is used.
-.options sparse
+* KLU gives wrong .noise results in this ngspice, so Sparse is used. gmin is
+* 1e-11 S, as in vco_pnoise.sp, since the default overflowed the varactor
+* model's cosh at ff_cold.
+.options sparse gmin=1e-11
 
 * Supplies and static control
 vdda vdda 0 {vdd}

@@ -14,12 +14,13 @@ bvdda vdda 0 v = {vdd} * vstep(2n)
 bvddb vddb 0 v = {vdd} * vstep(2n)
 bvddd vddd 0 v = {vddd} * vstep(2n)
 
-* Pins as lna_ctrl drives them
-* Enable into high mode at 20 ns, high to low at 300 ns, low to high at 580 ns,
-* disable at 860 ns and enable into low mode at 900 ns. fast is high for two
-* clk periods from each of these edges. Each edge of en_a and hi_a lies 65 ns
-* after its pin, two clk periods and a clock-to-output delay, the longest
-* synchroniser delay; the measurement adds that back.
+* lna_ctrl's outputs
+* en_a and hi_a enable into high mode at 20 ns, go to low mode at 300 ns, back
+* to high at 580 ns, disable at 860 ns and enable into low mode at 900 ns, and
+* fast is high for two clk periods from each of these edges. The pins that
+* cause them lie 65 ns earlier (two clk periods and a clock-to-output delay,
+* the longest synchroniser delay), so the first pin edge falls at -45 ns, and
+* the measurement adds the 65 ns back.
 ben ens 0 v = {vddd} * (rising(20n) - rising(860n) + rising(900n))
 bhi his 0 v = {vddd} * (rising(20n) - rising(300n) + rising(580n) - rising(860n))
 bfast fss 0 v = {vddd} * (rising(20n) - rising(82.5n) + rising(300n) - rising(362.5n)
