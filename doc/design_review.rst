@@ -6,7 +6,7 @@ specification and the architecture to go on, and that worked concrete cases thro
 that a reading could show is listed here with the way the design answers it and the run or test that
 covers it now. A second reading later added R14 and R15, and the review of the first circuit
 added R16 to R21. The review of the design once the specification was built added R25 to R29, and
-the review of the plan for the next step V5 and V6. Figures named here come from the run that the row names. Rows that are not covered yet name their line in ``signoff/pending``.
+the review of the plan for the next step V1 to V7. Figures named here come from the run that the row names. Rows that are not covered yet name their line in ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -250,6 +250,49 @@ the review of the plan for the next step V5 and V6. Figures named here come from
      - The comment was rewritten with the leg, which now feeds the sink diode in out_follower at 20 and
        65 uA (1.4 and 4.55 mA in the sink).
      - Read against blocks/mode_mirror.spice and blocks/out_follower.spice.
+   * - V1
+     - serious
+     - ss_cold, 1.7 V: with standard-threshold pairs sized for a 5 nH tank, the pair's diode stack would
+       take 1.76 V, leaving the tail, the replica and the OTA no voltage.
+     - The pairs are nfet_01v8_lvt (60/0.15 um) and pfet_01v8_lvt (120/0.35 um). Rows hold the OTA's
+       output and the replica tail clear of both rails.
+     - Row loop_headroom at every corner, both modes (loop bench): 0.30 V at ss_cold, the least, in the
+       ``signoff run signoff/vco.toml`` of commit 626849e.
+   * - V2
+     - serious
+     - Every corner: -15 dBm into 50 ohm needs about 1.1 mA of peak load current, which a class-A
+       follower on a 0.5 mA sink cannot give.
+     - Class-A followers, but at 2.3 mA a side at tt (1.6 mA at ss_cold) rather than the planned 1.5 mA,
+       counted apart from the core rows. Low mode at ss_cold needed it (``doc/failures/vco_lo_low_mode.md``).
+     - Rows lo_high and lo_low at every corner and vtune segment (tune benches): -14.3 dBm in low mode at
+       ss_cold, the least, in the same run.
+   * - V3
+     - serious
+     - tt, 20 mismatch seeds: core and bias aimed at 2.18 and 0.98 mA leave 5% and 2% to the limits,
+       while iref alone has a 4.3% sigma.
+     - The core runs 1.8 and 0.75 mA with a 1:60 replica, 1.93 and 0.85 mA in all at tt. The bias
+       legs were trimmed (10 uA for the OTA's bias diode, 12.5 uA for the buffer's reference) for margin.
+       Low mode stays above the plan's 0.7 mA, which the LO row needs at ss_cold.
+     - Rows current_high_mismatch and current_low_mismatch (current bench, 20 samples at tt): 2.144 and
+       0.972 mA at worst, in the same run.
+   * - V4
+     - serious
+     - CPU: a start-up bench with lna_ctrl as transistors at a 4 ps step and separate injection runs for
+       the ISF would cost hours against the 15 CPU minutes left in CI.
+     - The corner benches drive vco_analog from kit buffers, one tt bench keeps lna_ctrl as transistors,
+       and every injection of a mode goes into one transient against one reference run. The configuration
+       still took 23.2 CPU minutes, over its 15.
+     - The run of commit 626849e, timed with ``time`` (``doc/vco.md``, Benches). The overrun stands in
+       ``signoff/pending``.
+   * - V7
+     - minor
+     - Phase noise: the OTA's input noise reaching the varactors through the common mode, and the tail's
+       channel noise, were not counted.
+     - Both are in the estimate. vtail is sampled and held outside a window of about 110 ns after fast,
+       so the OTA's noise reaches the tail only through the held capacitor. Open, the OTA's noise alone
+       would give about -90 dBc/Hz.
+     - Rows pn_high and pn_low at every corner (pnoise bench): bias term -124.5 dBc/Hz and tail term
+       -120.3 dBc/Hz in high mode at ss_hot, the worst corner, in the same run.
    * - V5
      - minor
      - ss_cold, low mode: a 1.0 mA follower loses 1.6 dB more than at 1.76 mA, which takes low-mode S21

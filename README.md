@@ -1,22 +1,33 @@
 # bamboo-switch
 
-bamboo-switch is a 2.4 GHz two-mode low-noise amplifier for the receiver of a low-power radio on SKY130.
-It is a switched-stage, adjustable-bias LNA carried over from a 5.8 GHz SiGe design to the 1.8 V devices of
-sky130_fd_pr. High mode gives about 15 dB of gain (at least 14.4 dB at every corner) for 14.4 mW, and low
-mode keeps the 50 ohm match and gives about 7.7 dB for 5.3 mW. The radio switches modes and duty-cycles
-the LNA between bursts, and the gain settles within 126 ns of a pin change at the slowest corner. Every
-analog block is drawn in Magic and extracted, the control logic is SystemVerilog synthesised onto
-sky130_fd_sc_hd, and the coils are lumped models with Q = 5.4.
+bamboo-switch is the front end of a 2.4 GHz low-power radio receiver on SKY130, in two macros. The LNA is
+a two-mode low-noise amplifier, a switched-stage, adjustable-bias design carried over from a 5.8 GHz SiGe
+LNA to the 1.8 V devices of sky130_fd_pr. High mode gives about 15 dB of gain (at least 14.4 dB at every
+corner) for 14.4 mW, and low mode keeps the 50 ohm match and gives about 7.7 dB for 5.3 mW. The VCO is the
+radio's LC oscillator on the same bias reference and control logic, with the same two modes: it tunes
+over 2.26 to 2.58 GHz at tt in high mode with an estimated -117 dBc/Hz at 1 MHz for 1.93 mA, and low
+mode draws 0.85 mA. The radio switches modes and duty-cycles both macros between bursts, and each settles
+within 300 ns of a pin change at every corner. Every analog block of the LNA is drawn in Magic and
+extracted, the VCO's blocks are schematics with estimated wire loads so far, the control logic is
+SystemVerilog synthesised onto sky130_fd_sc_hd, and the coils are lumped models with Q = 5.4.
 
 ```
+ LNA
  rf_in --Lg--> [lna_core] d --+-- Ld, Rd -- vdda
                two cascode    |
                stages A, B    +--> [out_follower] --> rf_out (50 ohm)
  [bias_ref] --iref--> [mode_mirror] --> vg, vca, vcb, vbf
  clk, rst_n, en, mode --> [lna_ctrl] --> en_a, hi_a, fast, rdy
+
+ VCO                                      vtune
+                                            |
+ [bias_ref] --iref--> [vco_bias] --vtail--> [vco_core] --vo_p, vo_n--> [vco_buffer] --> lo_p, lo_n (50 ohm)
+                        ^    |              5.5 nH coil, Q = 5.4          ^
+                        |    +------------------ vbb ---------------------+
+ clk, rst_n, en, mode --> [lna_ctrl] --> en_a, hi_a, fast (to vco_bias), rdy
 ```
 
-The design is described in `doc/datasheet.md`, the real-number model in `doc/model.md`, the linearity
+The LNA is described in `doc/datasheet.md` and the VCO in `doc/vco.md`, the LNA's real-number model in `doc/model.md`, the linearity
 trade in `doc/linearity.md`, the layouts in `doc/layout.md`, the control logic and its testbench in
 `doc/ctrl.md`, its place and route in `doc/flow.md`, the reference in `doc/bias_ref.md`, the measurements
 in `doc/measurements.md`, the crossings of the ranges in `doc/crossings.md` and the design review in
@@ -100,9 +111,41 @@ minutes (3678 s user and 71 s system). The difference in CPU time between the tw
 (datasheet, Bench run times), since every one carries lna_ctrl at transistor level.
 
 Rows not met, and cases outside CI that miss a typical-corner row, are listed in `signoff/pending` with the
-reason for each. It holds one case, which lies outside CI. At the crossing ff_hot_lv (ff, 1.7 V, 85 C,
+reason for each. It holds one LNA case, which lies outside CI. At the crossing ff_hot_lv (ff, 1.7 V, 85 C,
 low passives) high mode draws 19.09 mW against the 17 mW that the specification sets at the typical corner.
-Low mode draws 7.15 mW there, now under its 7.6 mW (`doc/crossings.md`).
+Low mode draws 7.15 mW there, now under its 7.6 mW (`doc/crossings.md`). It also holds two VCO items,
+given below the VCO's table.
+
+### The VCO
+
+The VCO's blocks (vco_core, vco_bias, vco_buffer) are schematics with estimated wire loads, beside the
+extracted bias_ref and lna_ctrl as kit cells, so every VCO figure is a schematic figure. Phase noise is an
+estimate from impulse sensitivity functions of the oscillating VCO (`doc/vco.md`, Phase noise). The rows
+are the project's own, in `signoff/vco.toml`. Each figure is the worst over the four corners, from
+`signoff run signoff/vco.toml` on commit 626849e, which ended SIGNOFF PASS.
+
+| row | limit | worst | where | typical (tt) |
+|---|---|---|---|---|
+| Lowest frequency over vtune 0.2 to 1.6 V, high / low mode | at most 2.38 GHz | 2.347 / 2.350 GHz | ss_cold | 2.264 / 2.317 GHz |
+| Highest frequency over vtune 0.2 to 1.6 V, high / low mode | at least 2.50 GHz | 2.543 / 2.680 GHz | ss_hot | 2.575 / 2.756 GHz |
+| Phase noise at 1 MHz, high / low mode (estimate) | at most -115 / -105 dBc/Hz | -115.3 / -109.6 dBc/Hz | ss_hot | -117.0 / -110.3 dBc/Hz |
+| Current of core, vco_bias and bias_ref, high / low mode | at most 2.3 / 1.0 mA | | tt only | 1.934 / 0.852 mA |
+| The same over 20 mismatch samples, high / low mode | at most 2.3 / 1.0 mA | 2.144 / 0.972 mA | tt | |
+| LO into 50 ohm, each side, high / low mode | at least -15 dBm | -9.6 / -14.3 dBm | ss_cold | -6.5 / -10.7 dBm |
+| LO within 1 dB of final after an enable or a mode change, from the pin | at most 300 ns | 200.1 ns | ss_cold | 69.9 to 159.6 ns |
+| Replica loop phase margin | at least 45 deg | 59.3 deg | ss_hot | 59.7 deg |
+| OTA output and replica tail from each rail | at least 0.15 V | 0.30 V | ss_cold | 0.54 V |
+| Largest voltage across a core device, vtune at 0 and at vdda | at most 1.95 V | 1.914 V | ff_cold | 1.800 V |
+| Power-down current at 85 C, every rail (stretch) | at most 1 uA | 0.19 uA | ff_cold | 0.008 uA |
+| Oscillation at 2.3 to 2.6 GHz with lna_ctrl as transistors | oscillates | 2.398 GHz | tt only | |
+| rdy after an enable, with lna_ctrl as transistors | rises once, after the LO settles | once, 281 ns after | tt only | |
+| Tuning gain at vtune 0.9 V, high / low mode (printed) | | -195 / -268 MHz/V | ss_hot | -222 / -314 MHz/V |
+| Frequency pushing by vdda, high / low mode (printed) | | -195 / -388 MHz/V | ff_cold / tt | -180 / -388 MHz/V |
+
+The planted fault vco_ota_inputs_swapped (the OTA's inputs swapped in vco_bias) is caught by f_max_high,
+which reads 0 GHz at every corner since the core stops. vco_core's tail runs in saturation rather than in
+the triode region of the plan, and the VCO's configuration took 23.2 CPU minutes against the 15 aimed at.
+Both stand in `signoff/pending`.
 
 ## Use
 
@@ -124,9 +167,11 @@ Every command starts from a clean checkout and builds what it needs.
 | `make ctrl-bench` | lna_ctrl's random testbench and reset test around the model, as the bench ctrl_tb runs it |
 | `make ctrl-fast-toggle` | rdy through a mode pin moved faster than its rule, lna_ctrl as kit cells at transistor level at tt |
 | `make timing-plot` | the datasheet's timing diagram from a directed run of the model |
+| `make vco-plots` | the VCO page's tuning and settling plots from a `signoff run signoff/vco.toml` (needs Matplotlib) |
 
-CI (`.ci/run`) runs `make`, `make test` and then `signoff run` whole on every configuration in
-`signoff/` (signoff/lna.toml and the four drawn blocks' own).
+CI (`.ci/run`) installs the Python packages in `requirements.txt` when they are missing, runs `make`,
+`make test` and then `signoff run` whole on every configuration in `signoff/` (signoff/lna.toml,
+signoff/vco.toml and the four drawn blocks' own).
 
 ## Tools
 
@@ -137,5 +182,5 @@ CI (`.ci/run`) runs `make`, `make test` and then `signoff run` whole on every co
 | Yosys (read_slang built in), Icarus Verilog 13 | lna_ctrl synthesis, its tests and the real-number model |
 | OpenROAD-flow-scripts in `$FLOW_HOME`, OpenROAD | lna_ctrl's place and route on sky130hd |
 | Magic 8.3, Netgen, KLayout | drawing from the kit's generators, extraction, LVS and DRC (through `signoff`) and the layout pictures |
-| Python 3 with NumPy | measurement code, the model's fit and their tests; Matplotlib for the plots only |
+| Python 3 with NumPy and Matplotlib (`requirements.txt`) | measurement code, the model's fit, the plots and their tests |
 | SKY130 (sky130A) under `$PDK_ROOT` | sky130_fd_pr devices and sky130_fd_sc_hd cells |
