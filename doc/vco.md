@@ -40,7 +40,7 @@ bias_ref and lna_ctrl are the LNA's, unchanged.
 | vtune | in | tuning voltage, 0.2 to 1.6 V over the band, from the PLL's loop filter |
 | en, mode | in | enable and mode (high = 1), logic pins, synchronised by lna_ctrl |
 | clk, rst_n | in | lna_ctrl's 32 MHz clock and reset |
-| rdy | out | high once the LO has settled after the last enable or mode change |
+| rdy | out | high ten clk periods after en_a or hi_a last moved, from lna_ctrl |
 | lo_p, lo_n | out | the LO, each side into 50 ohm |
 | vdda | supply | core, vco_bias and bias_ref, 1.8 V |
 | vddb | supply | the LO buffer, 1.8 V |
