@@ -3,7 +3,9 @@
 .include $ROOT/blocks/vco_analog.spice
 * Sparse rather than KLU: with KLU one mismatch sample in twenty had Newton
 * throw a varactor's internal node out of the model's range at start-up.
-.option sparse
+* reltol 3e-3 moved the currents of three mismatch samples by under 0.2%, for
+* 28% less CPU in a deck that runs 21 times.
+.option sparse reltol=3e-3
 .include $ROOT/benches/vco_drive.inc
 .include $ROOT/benches/vco_loads.inc
 

@@ -1,7 +1,9 @@
 * settle: LO amplitude after an enable and after each mode change, lna_ctrl's outputs from kit buffers
 .include $ROOT/blocks/coil.spice
 .include $ROOT/blocks/vco_analog.spice
-.option klu
+* reltol 3e-3 moved the settling times by at most 2.4 ns at tt and ss_cold,
+* for about a third less CPU.
+.option klu reltol=3e-3
 .include $ROOT/benches/vco_drive.inc
 .include $ROOT/benches/vco_loads.inc
 

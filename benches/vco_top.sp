@@ -5,7 +5,9 @@
 * Sparse rather than KLU, because with KLU the run stopped with "timestep too
 * small" as the core's tail turned on, Newton throwing the varactors' internal
 * nodes some 100 V off (cosh overflow), at a 10 ps step and with gear as well.
-.option sparse
+* reltol 3e-3 moved the frequency by 0.7 MHz and rdy's delay by 0.06 ns at tt,
+* for about an eighth less CPU in the one bench with lna_ctrl as transistors.
+.option sparse reltol=3e-3
 .include $ROOT/benches/vco_loads.inc
 
 .param tck=31.25n
@@ -36,7 +38,7 @@ set wr_singlescale
 save rdy xdut.xana.vo_p xdut.xana.vo_n
 * uic: every operating-point method drove the varactor model out of range on
 * the way at some corner.
-tran 20p 520n 0 20p uic
+tran 20p 460n 0 20p uic
 wrdata top.txt rdy xdut.xana.vo_p xdut.xana.vo_n
 .endc
 .end

@@ -1,7 +1,10 @@
 * Tuning, pushing and device stress of vco_analog, one mode a run
 .include $ROOT/blocks/coil.spice
 .include $ROOT/blocks/vco_analog.spice
-.option klu
+* reltol 3e-3 moved the band's ends by under 1 MHz at tt and ss_cold, for
+* about 40% less CPU. The pushing, a difference of two segments, moved by up
+* to 6%.
+.option klu reltol=3e-3
 .include $ROOT/benches/vco_drive.inc
 .include $ROOT/benches/vco_loads.inc
 
