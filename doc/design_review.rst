@@ -257,7 +257,7 @@ the review of the plan for the next step V1 to V7. Figures named here come from 
      - The pairs are nfet_01v8_lvt (60/0.15 um) and pfet_01v8_lvt (120/0.35 um). Rows hold the OTA's
        output and the replica tail clear of both rails.
      - Row loop_headroom at every corner, both modes (loop bench): 0.30 V at ss_cold, the least, in the
-       ``signoff run signoff/vco.toml`` of commit 626849e.
+       ``signoff run signoff/vco.toml`` of commit 923e65d.
    * - V2
      - serious
      - Every corner: -15 dBm into 50 ohm needs about 1.1 mA of peak load current, which a class-A
@@ -273,17 +273,17 @@ the review of the plan for the next step V1 to V7. Figures named here come from 
      - The core runs 1.8 and 0.75 mA with a 1:60 replica, 1.93 and 0.85 mA in all at tt. The bias
        legs were trimmed (10 uA for the OTA's bias diode, 12.5 uA for the buffer's reference) for margin.
        Low mode stays above the plan's 0.7 mA, which the LO row needs at ss_cold.
-     - Rows current_high_mismatch and current_low_mismatch (current bench, 20 samples at tt): 2.144 and
+     - Rows current_high_mismatch and current_low_mismatch (current bench, 20 samples at tt): 2.139 and
        0.972 mA at worst, in the same run.
    * - V4
      - serious
      - CPU: a start-up bench with lna_ctrl as transistors at a 4 ps step and separate injection runs for
        the ISF would cost hours against the 15 CPU minutes left in CI.
      - The corner benches drive vco_analog from kit buffers, one tt bench keeps lna_ctrl as transistors,
-       and every injection of a mode goes into one transient against one reference run. The configuration
-       still took 23.2 CPU minutes, over its 15.
-     - The run of commit 626849e, timed with ``time`` (``doc/vco.md``, Benches). The overrun stands in
-       ``signoff/pending``.
+       and every injection of a mode goes into one transient against one reference run. The tuning,
+       settling, current and top decks run at reltol 3e-3.
+     - The run of commit 923e65d, timed with ``time``: 14.3 CPU minutes for signoff/vco.toml
+       (``doc/vco.md``, Benches), and the CI run in the README.
    * - V7
      - minor
      - Phase noise: the OTA's input noise reaching the varactors through the common mode, and the tail's

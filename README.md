@@ -5,7 +5,7 @@ a two-mode low-noise amplifier, a switched-stage, adjustable-bias design carried
 LNA to the 1.8 V devices of sky130_fd_pr. High mode gives about 15 dB of gain (at least 14.4 dB at every
 corner) for 14.4 mW, and low mode keeps the 50 ohm match and gives about 7.7 dB for 5.3 mW. The VCO is the
 radio's LC oscillator on the same bias reference and control logic, with the same two modes: it tunes
-over 2.26 to 2.58 GHz at tt in high mode with an estimated -117 dBc/Hz at 1 MHz for 1.93 mA, and low
+over 2.26 to 2.58 GHz at tt in high mode with an estimated -117 dBc/Hz at 1 MHz for 1.94 mA, and low
 mode draws 0.85 mA. The radio switches modes and duty-cycles both macros between bursts, and each settles
 within 300 ns of a pin change at every corner. Every analog block of the LNA is drawn in Magic and
 extracted, the VCO's blocks are schematics with estimated wire loads so far, the control logic is
@@ -113,7 +113,7 @@ minutes (3678 s user and 71 s system). The difference in CPU time between the tw
 Rows not met, and cases outside CI that miss a typical-corner row, are listed in `signoff/pending` with the
 reason for each. It holds one LNA case, which lies outside CI. At the crossing ff_hot_lv (ff, 1.7 V, 85 C,
 low passives) high mode draws 19.09 mW against the 17 mW that the specification sets at the typical corner.
-Low mode draws 7.15 mW there, now under its 7.6 mW (`doc/crossings.md`). It also holds two VCO items,
+Low mode draws 7.15 mW there, now under its 7.6 mW (`doc/crossings.md`). It also holds one VCO item,
 given below the VCO's table.
 
 ### The VCO
@@ -122,30 +122,31 @@ The VCO's blocks (vco_core, vco_bias, vco_buffer) are schematics with estimated 
 extracted bias_ref and lna_ctrl as kit cells, so every VCO figure is a schematic figure. Phase noise is an
 estimate from impulse sensitivity functions of the oscillating VCO (`doc/vco.md`, Phase noise). The rows
 are the project's own, in `signoff/vco.toml`. Each figure is the worst over the four corners, from
-`signoff run signoff/vco.toml` on commit 626849e, which ended SIGNOFF PASS.
+`signoff run signoff/vco.toml` on commit 923e65d, which ended SIGNOFF PASS.
 
 | row | limit | worst | where | typical (tt) |
 |---|---|---|---|---|
 | Lowest frequency over vtune 0.2 to 1.6 V, high / low mode | at most 2.38 GHz | 2.347 / 2.350 GHz | ss_cold | 2.264 / 2.317 GHz |
 | Highest frequency over vtune 0.2 to 1.6 V, high / low mode | at least 2.50 GHz | 2.543 / 2.680 GHz | ss_hot | 2.575 / 2.756 GHz |
 | Phase noise at 1 MHz, high / low mode (estimate) | at most -115 / -105 dBc/Hz | -115.3 / -109.6 dBc/Hz | ss_hot | -117.0 / -110.3 dBc/Hz |
-| Current of core, vco_bias and bias_ref, high / low mode | at most 2.3 / 1.0 mA | | tt only | 1.934 / 0.852 mA |
-| The same over 20 mismatch samples, high / low mode | at most 2.3 / 1.0 mA | 2.144 / 0.972 mA | tt | |
+| Current of core, vco_bias and bias_ref, high / low mode | at most 2.3 / 1.0 mA | | tt only | 1.939 / 0.852 mA |
+| The same over 20 mismatch samples, high / low mode | at most 2.3 / 1.0 mA | 2.139 / 0.972 mA | tt | |
 | LO into 50 ohm, each side, high / low mode | at least -15 dBm | -9.6 / -14.3 dBm | ss_cold | -6.5 / -10.7 dBm |
-| LO within 1 dB of final after an enable or a mode change, from the pin | at most 300 ns | 200.1 ns | ss_cold | 69.9 to 159.6 ns |
+| LO within 1 dB of final after an enable or a mode change, from the pin | at most 300 ns | 202.5 ns | ss_cold | 69.8 to 159.5 ns |
 | Replica loop phase margin | at least 45 deg | 59.3 deg | ss_hot | 59.7 deg |
 | OTA output and replica tail from each rail | at least 0.15 V | 0.30 V | ss_cold | 0.54 V |
-| Largest voltage across a core device, vtune at 0 and at vdda | at most 1.95 V | 1.914 V | ff_cold | 1.800 V |
+| Largest voltage across a core device, vtune at 0 and at vdda | at most 1.95 V | 1.915 V | ff_cold | 1.800 V |
 | Power-down current at 85 C, every rail (stretch) | at most 1 uA | 0.19 uA | ff_cold | 0.008 uA |
 | Oscillation at 2.3 to 2.6 GHz with lna_ctrl as transistors | oscillates | 2.398 GHz | tt only | |
 | rdy after an enable, with lna_ctrl as transistors | rises once, after the LO settles | once, 281 ns after | tt only | |
 | Tuning gain at vtune 0.9 V, high / low mode (printed) | | -195 / -268 MHz/V | ss_hot | -222 / -314 MHz/V |
-| Frequency pushing by vdda, high / low mode (printed) | | -195 / -388 MHz/V | ff_cold / tt | -180 / -388 MHz/V |
+| Frequency pushing by vdda, high / low mode (printed) | | -222 / -365 MHz/V | ff_cold / tt | -173 / -365 MHz/V |
 
 The planted fault vco_ota_inputs_swapped (the OTA's inputs swapped in vco_bias) is caught by f_max_high,
 which reads 0 GHz at every corner since the core stops. vco_core's tail runs in saturation rather than in
-the triode region of the plan, and the VCO's configuration took 23.2 CPU minutes against the 15 aimed at.
-Both stand in `signoff/pending`.
+the triode region of the plan, which stands in `signoff/pending`. The VCO's configuration took 14.3 CPU
+minutes (848 s user and 12 s system, 4.1 minutes of wall time on 8 cores) in the run named above, against
+the 15 minutes aimed at.
 
 ## Use
 

@@ -8,7 +8,7 @@ Hitko's thesis (Circuit Design and Technological Limitations of Silicon RFICs fo
 Sections 6.2 and 6.2.1), carried from 5.8 GHz to 2.4 GHz and to the 1.8 V devices of SKY130.
 
 Every block is a schematic with estimated wire loads. The core and its bias are drawn in a later step.
-Every figure on this page comes from `signoff run signoff/vco.toml` on commit 626849e, which ended
+Every figure on this page comes from `signoff run signoff/vco.toml` on commit 923e65d, which ended
 SIGNOFF PASS, and is a schematic figure (the kit buffers and lna_ctrl's kit cells are simulated from the
 kit's SPICE netlists).
 
@@ -74,13 +74,13 @@ vco_bias goes to a rail, and the buffer's clamp grounds its gates.
 | en_a | hi_a | state | core current at tt |
 |---|---|---|---|
 | 0 | x | off, every bias node at a rail | 0 |
-| 1 | 1 | high mode | 1.8 mA (1.93 mA with the bias and the reference) |
+| 1 | 1 | high mode | 1.8 mA (1.94 mA with the bias and the reference) |
 | 1 | 0 | low mode | 0.75 mA (0.85 mA with the bias and the reference) |
 
 lna_ctrl moves en_a and hi_a at most 65 ns after a pin and raises fast for two clk periods. The LO is
-within 1 dB of its final amplitude 160 ns after an enable into high mode at tt, 135 ns after one into low
-mode, and 129 and 70 ns after the two mode changes (all from the pin). The slowest figure is 200 ns, an
-enable into low mode at ss_cold. rdy rises 281 ns after the LO has settled at tt, with lna_ctrl as
+within 1 dB of its final amplitude 160 ns after an enable into high mode at tt, 136 ns after one into low
+mode, and 129 and 70 ns after the two mode changes (all from the pin). The slowest figure is 203 ns, an
+enable into high mode at ss_cold. rdy rises 281 ns after the LO has settled at tt, with lna_ctrl as
 transistors.
 
 ![Enable and mode changes at tt](plots/vco_settle_tt.png)
@@ -95,13 +95,13 @@ Each row holds at the four corners (tt, ss_cold, ss_hot, ff_cold) unless it name
 | Highest frequency over vtune 0.2 to 1.6 V, high / low mode | at least 2.50 GHz | 2.543 / 2.680 GHz | ss_hot | 2.575 / 2.756 GHz |
 | Phase noise at 1 MHz, high mode (estimate) | at most -115 dBc/Hz | -115.3 dBc/Hz | ss_hot | -117.0 dBc/Hz |
 | Phase noise at 1 MHz, low mode (estimate) | at most -105 dBc/Hz | -109.6 dBc/Hz | ss_hot | -110.3 dBc/Hz |
-| Current of core, vco_bias and bias_ref, high / low mode | at most 2.3 / 1.0 mA | | tt only | 1.934 / 0.852 mA |
-| The same over 20 mismatch samples, high / low mode | at most 2.3 / 1.0 mA | 2.144 / 0.972 mA | tt, samples 10 and 6 | |
+| Current of core, vco_bias and bias_ref, high / low mode | at most 2.3 / 1.0 mA | | tt only | 1.939 / 0.852 mA |
+| The same over 20 mismatch samples, high / low mode | at most 2.3 / 1.0 mA | 2.139 / 0.972 mA | tt, samples 10 and 6 | |
 | LO into 50 ohm, each side, every vtune segment, high / low mode | at least -15 dBm | -9.6 / -14.3 dBm | ss_cold | -6.5 / -10.7 dBm |
-| LO within 1 dB of final after an enable or mode change, from the pin | at most 300 ns | 200.1 ns | ss_cold | 69.9 to 159.6 ns |
+| LO within 1 dB of final after an enable or mode change, from the pin | at most 300 ns | 202.5 ns | ss_cold | 69.8 to 159.5 ns |
 | Replica loop phase margin, both modes, window open and closed | at least 45 deg | 59.3 deg | ss_hot | 59.7 deg |
 | OTA output and replica tail from each rail | at least 0.15 V | 0.30 V | ss_cold | 0.54 V |
-| Largest voltage across a core device, vtune at 0 and at vdda | at most 1.95 V | 1.914 V | ff_cold (1.9 V) | 1.800 V |
+| Largest voltage across a core device, vtune at 0 and at vdda | at most 1.95 V | 1.915 V | ff_cold (1.9 V) | 1.800 V |
 | Power-down current at 85 C, every rail (stretch) | at most 1 uA | 0.19 uA | ff_cold | 0.008 uA |
 | Oscillation at 2.3 to 2.6 GHz through lna_ctrl as transistors | oscillates | 2.398 GHz | tt only | |
 | rdy rises once, after the LO has settled | once, after | once, 281 ns after | tt only | |
@@ -112,13 +112,13 @@ Printed beside them (stretch rows, no limit in the specification):
 |---|---|---|
 | tuning gain, tt | -222 MHz/V | -314 MHz/V |
 | tuning gain, over the corners | -244 to -195 MHz/V | -352 to -268 MHz/V |
-| pushing by vdda, tt | -180 MHz/V | -388 MHz/V |
-| pushing by vdda, over the corners | -195 to -128 MHz/V | -388 to -261 MHz/V |
+| pushing by vdda, tt | -173 MHz/V | -365 MHz/V |
+| pushing by vdda, over the corners | -222 to -127 MHz/V | -365 to -260 MHz/V |
 
 The thinnest margins are high-mode phase noise at ss_hot (0.3 dB), low-mode LO at ss_cold (0.7 dB) and
 the low-mode current of the worst mismatch sample (28 uA). The coil's value trades the first two, since
 low mode's swing is set by its current and high mode's by the supply (`doc/failures/vco_lo_low_mode.md`).
-The current's spread is a sigma of 56 uA in low mode (6.6%). The LNA's mismatch runs put iref's own
+The current's spread is a sigma of 55 uA in low mode (6.4%). The LNA's mismatch runs put iref's own
 sigma near 4.3%, which the reference's redesign is to cut. The split of the rest was not run.
 
 ## Tuning
@@ -162,9 +162,11 @@ vtail's term near -90 dBc/Hz. Flicker noise is not in the estimate.
 
 ## Mismatch
 
-The current bench runs 20 fixed mismatch seeds at tt. High mode draws 1.777 to 2.144 mA (sigma
-0.100 mA) and low mode 0.759 to 0.972 mA (sigma 0.056 mA). The frequency at vtune 0.9 V moves by
-2.364 to 2.392 GHz in high mode and 2.399 to 2.424 GHz in low mode.
+The current bench runs 20 fixed mismatch seeds at tt. High mode draws 1.779 to 2.139 mA (sigma
+0.097 mA) and low mode 0.759 to 0.972 mA (sigma 0.055 mA). The frequency that the same bench prints at
+vtune 0.9 V spans 2.335 to 2.358 GHz in high mode and 2.393 to 2.416 GHz in low mode (sigma 4.8 MHz in
+each). Its 40 ps step reads about 2% below the tuning bench (2.347 against 2.396 GHz without mismatch in
+high mode), so the spread is the figure to read there.
 
 ## Benches
 
@@ -185,5 +187,7 @@ The planted fault `tests/faults/vco_ota_inputs_swapped.patch` swaps the OTA's in
 positive feedback, vtail runs to vdda and the core stops, and the row f_max_high catches it (0 GHz at every
 corner).
 
-The configuration took 23.2 CPU minutes (1377 s user and 17 s system, 6.6 minutes of wall time on 8 cores) in the run named above,
-against the 15 minutes aimed at. The item stands in `signoff/pending`.
+The configuration took 14.3 CPU minutes (848 s user and 12 s system, 4.1 minutes of wall time on 8
+cores) in the run named above, against the 15 minutes aimed at. The one bench with lna_ctrl as
+transistors and the 21 runs of the current bench take the most. The tuning, settling, current and top
+decks run at reltol 3e-3, which moved their figures by under 1 MHz, 2.4 ns and 0.2%.

@@ -16,6 +16,7 @@ Fix, in steps, each run at the four corners (tune_low and tune_high, schematic):
 | 6 nH, 64 units | -15.7 dBm, ss_cold | not run |
 | 6 nH, 56 units, followers 200 um, 1.8 pF coupling, sinks 2.3 mA | -13.6 dBm, ss_cold | -114.6 dBc/Hz, ss_hot |
 | 5.5 nH, 56 units, same buffer | -14.5 dBm, ss_cold | -115.5 dBc/Hz, ss_hot |
+| the same with the bias legs trimmed (`signoff run` of commit 923e65d) | -14.3 dBm, ss_cold | -115.3 dBc/Hz, ss_hot |
 
 The larger coil gives more swing in low mode, where the swing is set by the current, but in high mode,
 where the supply sets the swing, it lowers the tank's charge and with it the phase noise margin. 5.5 nH
