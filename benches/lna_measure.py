@@ -4,6 +4,9 @@
 import argparse
 import math
 import os
+import re
+import shutil
+import subprocess
 import sys
 
 # Keep OpenBLAS to one thread. Runs share the machine, and these matrices are too small to gain from more.
@@ -517,6 +520,38 @@ def measure_two_tone(weak_path, strong_path, low_hz=TONE_LOW_HZ, high_hz=TONE_HI
         ("tone_strong_dbm", strong["tone_dbm"]),
         ("im3_asymmetry_db", weak["asymmetry_db"]),
     ]
+
+
+# Command benches
+
+def copy_signoff_inputs(run, error=MeasureError):
+    """Copy the corner's header and the netlist that signoff names into the run folder."""
+    for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST"):
+        if not os.path.isfile(os.environ.get(name, "")):
+            raise error(f"{name} names no file; run the bench through signoff")
+    for source, target in (("SIGNOFF_HEADER", "header.spice"), ("SIGNOFF_NETLIST", "cells.spice")):
+        path = os.path.join(run, target)
+        if os.path.abspath(os.environ[source]) != os.path.abspath(path):
+            shutil.copyfile(os.environ[source], path)
+
+
+def run_ngspice(run, deck, error=MeasureError):
+    """Run DECK.sp in batch in the run folder and return its log; an error line or a bad exit fails."""
+    # signoff's start-up file (one thread, the kit's compatibility mode) comes through SPICE_USERINIT_DIR.
+    # An unset variable must fail too, or a stray .spiceinit in the working folder would stand in for it.
+    init = os.environ.get("SPICE_USERINIT_DIR")
+    if not init or not os.path.isfile(os.path.join(init, ".spiceinit")):
+        raise error("SPICE_USERINIT_DIR holds no .spiceinit; run the bench through signoff")
+    log = os.path.join(run, f"{deck}.log")
+    with open(log, "w", encoding="utf-8") as handle:
+        result = subprocess.run(["ngspice", "-b", f"{deck}.sp"], cwd=run, stdout=handle, stderr=subprocess.STDOUT)
+    with open(log, encoding="utf-8", errors="replace") as handle:
+        text = handle.read()
+    bad = [line for line in text.splitlines()
+           if re.search(r"\berror\b|too small|singular|no convergence|aborted", line, re.IGNORECASE)]
+    if result.returncode != 0 or bad:
+        raise error(f"ngspice {deck}.sp failed ({result.returncode}): {bad[:3]} (log {log})")
+    return text
 
 
 # Command line

@@ -5,8 +5,6 @@ import argparse
 import math
 import os
 import re
-import shutil
-import subprocess
 import sys
 
 for variable in ("OPENBLAS_NUM_THREADS", "OMP_NUM_THREADS"):
@@ -191,13 +189,7 @@ OP_LINE = re.compile(r"^op (\w+) vloop = (\S+) vtr = (\S+) vdda = (\S+)\s*$")
 
 
 def prepare(run):
-    for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST"):
-        if not os.path.isfile(os.environ.get(name, "")):
-            raise MeasureError(f"{name} names no file; run the bench through signoff")
-    for source, target in (("SIGNOFF_HEADER", "header.spice"), ("SIGNOFF_NETLIST", "cells.spice")):
-        path = os.path.join(run, target)
-        if os.path.abspath(os.environ[source]) != os.path.abspath(path):
-            shutil.copyfile(os.environ[source], path)
+    lna_measure.copy_signoff_inputs(run)
     with open(os.path.join(run, "cells.spice"), encoding="utf-8") as handle:
         text, _ = open_bias(handle.read())
     with open(os.path.join(run, "bias_open.spice"), "w", encoding="utf-8") as handle:
@@ -211,19 +203,7 @@ def prepare(run):
 
 
 def ngspice(run):
-    init = os.environ.get("SPICE_USERINIT_DIR")
-    if not init or not os.path.isfile(os.path.join(init, ".spiceinit")):
-        raise MeasureError("SPICE_USERINIT_DIR holds no .spiceinit; run the bench through signoff")
-    log = os.path.join(run, "loop.log")
-    with open(log, "w", encoding="utf-8") as handle:
-        result = subprocess.run(["ngspice", "-b", "loop.sp"], cwd=run, stdout=handle, stderr=subprocess.STDOUT)
-    with open(log, encoding="utf-8", errors="replace") as handle:
-        text = handle.read()
-    bad = [line for line in text.splitlines()
-           if re.search(r"\berror\b|too small|singular|no convergence|aborted", line, re.IGNORECASE)]
-    if result.returncode != 0 or bad:
-        raise MeasureError(f"ngspice loop.sp failed ({result.returncode}): {bad[:3]} (log {log})")
-    return text
+    return lna_measure.run_ngspice(run, "loop")
 
 
 def operating_points(text):

@@ -6,8 +6,6 @@ import importlib.util
 import math
 import os
 import re
-import shutil
-import subprocess
 import sys
 
 for variable in ("OPENBLAS_NUM_THREADS", "OMP_NUM_THREADS"):
@@ -330,13 +328,7 @@ def core_devices(text):
 # Run folder and ngspice
 
 def prepare(run):
-    for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST"):
-        if not os.path.isfile(os.environ.get(name, "")):
-            raise BenchError(f"{name} names no file; run the bench through signoff")
-    for source, target in (("SIGNOFF_HEADER", "header.spice"), ("SIGNOFF_NETLIST", "cells.spice")):
-        path = os.path.join(run, target)
-        if os.path.abspath(os.environ[source]) != os.path.abspath(path):
-            shutil.copyfile(os.environ[source], path)
+    lna_measure.copy_signoff_inputs(run, BenchError)
     with open(os.path.join(run, "cells.spice"), encoding="utf-8") as handle:
         return core_devices(handle.read())
 
@@ -377,19 +369,7 @@ def write_deck(run, template, name, values):
 
 
 def ngspice(run, deck):
-    # signoff's start-up file (one thread, the kit's compatibility mode) comes through SPICE_USERINIT_DIR.
-    if not os.path.isfile(os.path.join(os.environ.get("SPICE_USERINIT_DIR", ""), ".spiceinit")):
-        raise BenchError("SPICE_USERINIT_DIR holds no .spiceinit; run the bench through signoff")
-    log = os.path.join(run, f"{deck}.log")
-    with open(log, "w", encoding="utf-8") as handle:
-        result = subprocess.run(["ngspice", "-b", f"{deck}.sp"], cwd=run, stdout=handle, stderr=subprocess.STDOUT)
-    with open(log, encoding="utf-8", errors="replace") as handle:
-        text = handle.read()
-    bad = [line for line in text.splitlines()
-           if re.search(r"\berror\b|too small|singular|no convergence|aborted", line, re.IGNORECASE)]
-    if result.returncode != 0 or bad:
-        raise BenchError(f"ngspice {deck}.sp failed ({result.returncode}): {bad[:3]} (log {log})")
-    return text
+    return lna_measure.run_ngspice(run, deck, BenchError)
 
 
 def printed(log, name):

@@ -257,7 +257,7 @@ the review of the plan for the next step V1 to V7. Figures named here come from 
      - The pairs are nfet_01v8_lvt (60/0.15 um) and pfet_01v8_lvt (120/0.35 um). Rows hold the OTA's
        output and the replica tail clear of both rails.
      - Row loop_headroom at every corner, both modes (loop bench): 0.30 V at ss_cold, the least, in the
-       ``signoff run signoff/vco.toml`` of commit 923e65d.
+       ``signoff run signoff/vco.toml`` of commit 923e65d (schematic, as every VCO figure so far).
    * - V2
      - serious
      - Every corner: -15 dBm into 50 ohm needs about 1.1 mA of peak load current, which a class-A

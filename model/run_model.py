@@ -5,7 +5,6 @@ import argparse
 import math
 import os
 import re
-import shutil
 import subprocess
 import sys
 
@@ -80,13 +79,7 @@ def kit_cells(path, names):
 
 
 def prepare(run):
-    for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST"):
-        if not os.path.isfile(os.environ.get(name, "")):
-            raise FitError(f"{name} names no file; run the bench through signoff")
-    for source, target in (("SIGNOFF_HEADER", "header.spice"), ("SIGNOFF_NETLIST", "cells.spice")):
-        path = os.path.join(run, target)
-        if os.path.abspath(os.environ[source]) != os.path.abspath(path):
-            shutil.copyfile(os.environ[source], path)
+    fit.lna_measure.copy_signoff_inputs(run, FitError)
 
     parts = analog_parts(os.path.join(ROOT, "blocks", "lna_analog.spice"))
     with open(os.path.join(run, "parts.spice"), "w", encoding="utf-8") as handle:
@@ -105,19 +98,7 @@ def prepare(run):
 
 
 def ngspice(run, deck):
-    # signoff's start-up file (one thread, the kit's compatibility mode) comes through SPICE_USERINIT_DIR.
-    if not os.path.isfile(os.path.join(os.environ.get("SPICE_USERINIT_DIR", ""), ".spiceinit")):
-        raise FitError("SPICE_USERINIT_DIR holds no .spiceinit; run the bench through signoff")
-    log = os.path.join(run, f"{deck}.log")
-    with open(log, "w", encoding="utf-8") as handle:
-        result = subprocess.run(["ngspice", "-b", f"{deck}.sp"], cwd=run, stdout=handle, stderr=subprocess.STDOUT)
-    with open(log, encoding="utf-8", errors="replace") as handle:
-        text = handle.read()
-    bad = [line for line in text.splitlines()
-           if re.search(r"\berror\b|too small|singular|no convergence|aborted", line, re.IGNORECASE)]
-    if result.returncode != 0 or bad:
-        raise FitError(f"ngspice {deck}.sp failed ({result.returncode}): {bad[:3]} (log {log})")
-    return text
+    return fit.lna_measure.run_ngspice(run, deck, FitError)
 
 
 # Parameters

@@ -406,7 +406,7 @@ class PrepareTests(Folder):
         os.chdir(self.folder)
         try:
             with mock.patch.dict(os.environ, environment, clear=True), \
-                    mock.patch.object(vco_loop.subprocess, "run", side_effect=AssertionError("ngspice was started")):
+                    mock.patch("subprocess.run", side_effect=AssertionError("ngspice was started")):
                 with self.assertRaisesRegex(MeasureError, "SPICE_USERINIT_DIR holds no .spiceinit"):
                     vco_loop.ngspice(str(self.folder))
         finally:
