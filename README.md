@@ -110,13 +110,14 @@ figures in every row, SIGNOFF PASS for all five configurations, and took 624 s o
 minutes (3678 s user and 71 s system). The difference in CPU time between the two runs was not traced. The settling benches take most of it
 (datasheet, Bench run times), since every one carries lna_ctrl at transistor level.
 
-The CI run with the VCO's configuration added (`bash .ci/run` on a clean clone of commit 2c7b578, empty
-HOME, CI=true, 8 cores) took 941 s of wall time and 79.9 CPU minutes (4699 s user and 93 s system, from
+The last CI run with the VCO's configuration (`bash .ci/run` on a clean clone of commit 372e61b, empty
+HOME, CI=true, 8 cores) took 884 s of wall time and 77.6 CPU minutes (4568 s user and 87 s system, from
 `/usr/bin/time`), against 90 minutes for the whole of CI. `make test` printed 184 passed, 0 failed, all
 six configurations ended SIGNOFF PASS, every LNA figure in the table above came out the same, and the
 VCO's table below matched the run of commit 923e65d row for row. The VCO's configuration alone took 14.3
-CPU minutes in that run of 923e65d, so the LNA's part of this CI run was about 66 CPU minutes. Another
-machine of this kind can take some 40% more CPU for the same tree.
+CPU minutes in that run of 923e65d, so the LNA's part of this CI run was about 63 CPU minutes. The run
+before it, on commit 2c7b578, took 941 s and 79.9 CPU minutes with the same figures. Another machine of
+this kind can take some 40% more CPU for the same tree.
 
 Rows not met, and cases outside CI that miss a typical-corner row, are listed in `signoff/pending` with the
 reason for each. It holds one LNA case, which lies outside CI. At the crossing ff_hot_lv (ff, 1.7 V, 85 C,
