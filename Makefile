@@ -184,6 +184,16 @@ ctrl-cosim-slice: $(CTRL_BUILD)/lna_ctrl_cosim.vvp
 clean:
 	rm -rf build
 
+# One enable of the VCO held through a 50 us burst, both modes, outside CI (doc/vco.md records it)
+BURST_CORNERS := tt ss_cold ss_hot ff_cold tt_hot ff_hot_hv
+JOBS ?= $(shell nproc)
+
+.PHONY: vco-burst
+vco-burst: ctrl extract
+	signoff sim sweeps/vco_burst.toml burst_high burst_low --corner $(subst $(eval) ,$(comma),$(BURST_CORNERS)) \
+		--samples 0 -j $(JOBS) --out build/vco_burst
+	cat build/vco_burst/spec/table.md
+
 # Enable edge over one clk period, schematic, outside CI (doc/measurements.md records it)
 EDGE_PHASES := 0n 2n 6n 10n 14n 18n 22n 26.25n 30.25n
 

@@ -481,6 +481,82 @@ def parse_windows(texts):
     return windows
 
 
+# Held burst
+
+def time_average(time, values):
+    span = time[-1] - time[0]
+    if not span > 0:
+        raise MeasureError("a window of zero length")
+    return float(np.sum(0.5 * (values[1:] + values[:-1]) * np.diff(time)) / span)
+
+
+def window_files(prefix):
+    """The files PREFIX0, PREFIX1 and so on, in the run folder where the name is relative."""
+    path = lna_measure.run_path(prefix)
+    folder, stem = os.path.split(path)
+    pattern = re.compile(re.escape(stem) + r"([0-9]+)")
+    if not os.path.isdir(folder or "."):
+        raise MeasureError(f"{path}: no folder {folder}")
+    numbered = []
+    for name in os.listdir(folder or "."):
+        match = pattern.fullmatch(name)
+        if match:
+            numbered.append((int(match.group(1)), os.path.join(folder, name)))
+    numbered.sort()
+    if [number for number, _ in numbered] != list(range(len(numbered))):
+        raise MeasureError(f"{path}: window files are not numbered from 0 without a gap")
+    return [name for _, name in numbered]
+
+
+def measure_burst(paths, diff, lo_pair, current, held):
+    """Current, LO, frequency and held vtail in windows through one long enable, and their shifts from the first.
+
+    Each file holds one window. The supply current is read as the deck's source branch, negative into the circuit.
+    """
+    windows = []
+    for path in paths:
+        data = load_transient(path)
+        time = data.scale
+        signal = difference(data, diff)
+        found = periods(time, signal, time[0], time[-1])
+        amplitude = window_amplitude(time, signal, found, time[0], time[-1])
+        alive = len(found) >= LEAST_PERIODS and amplitude >= DEAD_AMPLITUDE_V
+        frequency = found.frequency() if alive else 0.0
+        levels = []
+        for name in lo_pair:
+            if alive:
+                line = spectral_lines(time, node(data, name), (frequency,), found.start[0], found.stop[-1])[0]
+                levels.append(dbm_of_peak(float(line), LOAD_OHM))
+            else:
+                levels.append(lna_measure.DB_FLOOR)
+        windows.append((float(time[0]), float(time[-1]), frequency, levels,
+                        -1e3 * time_average(time, data.get(current)), time_average(time, data.get(held))))
+    if len(windows) < 2:
+        raise MeasureError(f"the shifts need two windows or more, {len(windows)} given")
+    windows.sort()
+    for earlier, later in zip(windows, windows[1:]):
+        if later[0] < earlier[1]:
+            raise MeasureError(f"windows at {earlier[0] * 1e9:.6g} and {later[0] * 1e9:.6g} ns overlap")
+
+    start, _, f_first, lo_first, i_first, v_first = windows[0]
+    if not i_first > 0:
+        raise MeasureError(f"current of {i_first:.4g} mA in the first window, not a positive supply current")
+    figures = []
+    for begin, _, frequency, levels, current_ma, vtail in windows:
+        figures.append(("current_ma", current_ma))
+        figures += [("lo_dbm", level) for level in levels]
+        figures.append(("f_ghz", frequency * 1e-9))
+        figures.append(("current_shift_pct", 100.0 * (current_ma / i_first - 1.0)))
+        figures += [("lo_shift_db", level - first) for level, first in zip(levels, lo_first)]
+        figures.append(("f_shift_mhz", (frequency - f_first) * 1e-6))
+        figures.append(("vtail_shift_mv", 1e3 * (vtail - v_first)))
+    last_begin, last_end, _, _, _, v_last = windows[-1]
+    figures.append(("vtail_drift_mv_per_us", 1e3 * (v_last - v_first) / ((last_begin - start) * 1e6)))
+    figures.append(("windows", float(len(windows))))
+    figures.append(("burst_us", last_end * 1e6))
+    return figures
+
+
 # Command line
 
 def build_parser():
@@ -506,6 +582,13 @@ def build_parser():
     window.add_argument("--diff", nargs=2, required=True, metavar=("A", "B"))
     window.add_argument("--at", nargs="+", required=True, metavar="NAME:START_NS:STOP_NS")
 
+    burst = commands.add_parser("burst", help="current, LO and held tail through one long enable, from window files")
+    burst.add_argument("prefix", help="window files PREFIX0, PREFIX1 and so on, one wrdata file a window")
+    burst.add_argument("--diff", nargs=2, required=True, metavar=("A", "B"), help="tank nodes")
+    burst.add_argument("--lo", nargs=2, required=True, metavar=("P", "N"), help="LO outputs, each into 50 ohm")
+    burst.add_argument("--current", required=True, help="supply branch current, negative into the circuit")
+    burst.add_argument("--held", required=True, help="held tail bias")
+
     top = commands.add_parser("top", help="frequency and rdy timing of the whole VCO")
     top.add_argument("file")
     top.add_argument("--diff", nargs=2, required=True, metavar=("A", "B"))
@@ -524,6 +607,9 @@ def main(argv=None):
             figures = measure_settle(arguments.file, arguments.diff, arguments.pin_latency_ns, arguments.floor_v)
         elif arguments.command == "window":
             figures = measure_windows(arguments.file, arguments.diff, parse_windows(arguments.at))
+        elif arguments.command == "burst":
+            figures = measure_burst(window_files(arguments.prefix), arguments.diff, arguments.lo, arguments.current,
+                                    arguments.held)
         else:
             figures = measure_top(arguments.file, arguments.diff, *arguments.expect_ghz)
         print_figures(figures)

@@ -726,5 +726,93 @@ class WindowTests(Folder):
                          "early:0:0.05", message="no vector xdut.vo_x")
 
 
+# Windows of a held burst
+
+def burst_window(path, start_s, frequency, amplitude, current_a, vtail_v, lo_v=None, duration_s=100e-9):
+    """One window as the burst decks write it: a differential tone, the LO sides, the supply branch and vtail."""
+    time = start_s + uneven_grid(duration_s, seed=int(start_s * 1e9) + 7)
+    phase = 2 * np.pi * frequency * (time - start_s)
+    signal = amplitude * np.sin(phase)
+    lo = amplitude / 2 if lo_v is None else lo_v
+    write_wrdata(path, time, [
+        ("lo_p", lo * np.sin(phase)), ("lo_n", -0.9 * lo * np.sin(phase)),
+        ("vo_p", 0.6 + 0.5 * signal), ("vo_n", 0.6 - 0.5 * signal),
+        ("vtail", vtail_v + 1e-3 * np.sin(2 * phase)),
+        ("idda", -current_a + 1e-4 * np.sin(2 * phase)),
+    ])
+
+
+BURST = ("--diff", "vo_p", "vo_n", "--lo", "lo_p", "lo_n", "--current", "idda", "--held", "vtail")
+
+
+class BurstTests(Folder):
+    def burst(self, prefix="window"):
+        return self.measure("burst", prefix, *BURST)
+
+    def test_shifts_from_the_first_window_in_both_orders(self):
+        early = (1e-6, 2.40e9, 0.8, 2.0e-3, 0.600)
+        late = (49.9e-6, 2.41e9, 0.7, 2.1e-3, 0.590)
+        for first, second in ((early, late), (late, early)):
+            with self.subTest(first=first[0]):
+                burst_window(self.folder / "window0", *first)
+                burst_window(self.folder / "window1", *second)
+                found = self.burst()
+                self.assertAlmostEqual(values(found, "current_ma")[0], 2.0, delta=1e-4)
+                self.assertAlmostEqual(values(found, "current_ma")[1], 2.1, delta=1e-4)
+                self.assertEqual(values(found, "current_shift_pct")[0], 0.0)
+                self.assertAlmostEqual(values(found, "current_shift_pct")[1], 5.0, delta=0.01)
+                self.assertAlmostEqual(values(found, "f_shift_mhz")[1], 10.0, delta=0.5)
+                self.assertAlmostEqual(values(found, "vtail_shift_mv")[1], -10.0, delta=0.01)
+                self.assertAlmostEqual(dict(found)["vtail_drift_mv_per_us"], -10.0 / 48.9, delta=1e-3)
+                self.assertAlmostEqual(dict(found)["burst_us"], 50.0, delta=0.01)
+                self.assertEqual(dict(found)["windows"], 2.0)
+
+    def test_lo_levels_each_side(self):
+        burst_window(self.folder / "window0", 1e-6, 2.4e9, 0.8, 2e-3, 0.6, lo_v=0.1)
+        burst_window(self.folder / "window1", 6e-6, 2.4e9, 0.8, 2e-3, 0.6, lo_v=0.05)
+        levels = values(self.burst(), "lo_dbm")
+
+        # 0.1 V peak into 50 ohm is 100 uW, -10 dBm, and lo_n carries 0.9 of lo_p
+        expected = [-10.0, -10.0 + 20 * math.log10(0.9), -16.0206, -16.0206 + 20 * math.log10(0.9)]
+        for level, value in zip(levels, expected):
+            self.assertAlmostEqual(level, value, delta=0.05)
+        shifts = values(self.burst(), "lo_shift_db")
+        for shift, value in zip(shifts, [0.0, 0.0, -6.0206, -6.0206]):
+            self.assertAlmostEqual(shift, value, delta=0.05)
+
+    def test_dead_window_reads_zero(self):
+        burst_window(self.folder / "window0", 1e-6, 2.4e9, 0.8, 2e-3, 0.6)
+        burst_window(self.folder / "window1", 6e-6, 2.4e9, 0.005, 0.5e-3, 0.9)
+        found = self.burst()
+        self.assertEqual(values(found, "f_ghz")[1], 0.0)
+        self.assertEqual(values(found, "lo_dbm")[2:], [vco_measure.lna_measure.DB_FLOOR] * 2)
+        self.assertAlmostEqual(values(found, "current_shift_pct")[1], -75.0, delta=0.01)
+
+    def test_bad_window_sets_fail(self):
+        burst_window(self.folder / "window0", 1e-6, 2.4e9, 0.8, 2e-3, 0.6)
+        self.assertFails("burst", "window", *BURST, message="two windows or more, 1 given")
+        burst_window(self.folder / "window2", 6e-6, 2.4e9, 0.8, 2e-3, 0.6)
+        self.assertFails("burst", "window", *BURST, message="not numbered from 0 without a gap")
+        os.remove(self.folder / "window2")
+        burst_window(self.folder / "window1", 1.05e-6, 2.4e9, 0.8, 2e-3, 0.6)
+        self.assertFails("burst", "window", *BURST, message="overlap")
+        self.assertFails("burst", "nothere/window", *BURST, message="no folder")
+
+    def test_current_of_the_wrong_sign_fails(self):
+        burst_window(self.folder / "window0", 1e-6, 2.4e9, 0.8, -2e-3, 0.6)
+        burst_window(self.folder / "window1", 6e-6, 2.4e9, 0.8, -2e-3, 0.6)
+        self.assertFails("burst", "window", *BURST, message="not a positive supply current")
+
+    def test_garbled_or_short_window_fails(self):
+        burst_window(self.folder / "window0", 1e-6, 2.4e9, 0.8, 2e-3, 0.6)
+        shutil.copy(CASES / "vco_garbled.txt", self.folder / "window1")
+        self.assertFails("burst", "window", *BURST, message="not a number")
+        shutil.copy(CASES / "vco_header_only.txt", self.folder / "window1")
+        self.assertFails("burst", "window", *BURST, message="header only")
+        burst_window(self.folder / "window1", 6e-6, 2.4e9, 0.8, 2e-3, 0.6)
+        self.assertFails("burst", "window", "--diff", "vo_p", "vo_n", "--lo", "lo_p", "lo_n", "--current", "ida",
+                         "--held", "vtail", message="no vector ida")
+
+
 if __name__ == "__main__":
     unittest.main()
