@@ -114,9 +114,13 @@ xnbb vbb vbb vss vss sky130_fd_pr__nfet_01v8 w=8 l=0.5 nf=4 ad=1.16 as=1.74 pd=1
 * x and vcm go to vdda with vloop, and vcm's diode opens at its source, so
 * that no path is left through the OTA's pair. With x and vcm at vss the
 * pair conducted backwards from the clamped vloop, 170 uA.
+* vtail's clamp is off for the whole enable and faces the held node, so its
+* length is 0.5: at 0.15 its subthreshold leakage ran the tail off within
+* tens of us at 85 C. Narrower than 4 um, it let vtail lag the supplies as
+* they rose.
 xcpb pb en_a vdda vdda sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xcvl vloop en_a vdda vdda sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xcvt vtail en_a vdda vdda sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xcvt vtail en_a vdda vdda sky130_fd_pr__pfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xchd hold enb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xcni iref enb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xcx x en_a vdda vdda sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
