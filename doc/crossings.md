@@ -48,13 +48,14 @@ Every row that the specification sets at every corner holds at each crossing. Th
 enable into low mode at ss_cold_hv (108.0 ns), and the worst input match is low mode at ff_rchigh_cold
 (-7.96 dB), where fast transistors meet high passives. The lowest high-mode S21 is 14.39 dB at ff_hot_lv.
 
-Power is a row of the typical corner only, and the crossings break it at one place. At ff_hot_lv (fast
-transistors and low passives at 1.7 V and 85 C) the constant-gm bias runs every current high: iref is
-13.9 uA against 10.1 uA at tt, and the core takes 4.57 mA against 3.16 mA. High mode then draws 19.09 mW
-against the typical limit of 17 mW. Low mode draws 7.15 mW, so it is now under the 7.6 mW limit, because
-the follower's low-mode current fell from 1.75 to 1.4 mA. High mode rose with the follower's 4.55 mA. On
-the 3.5 mA design (commit a233966) the same crossing drew 16.49 and 7.71 mW. The high-mode case is listed
-in signoff/pending.
+Power is a row of the typical corner only, and the crossings in the table break it at one place. At
+ff_hot_lv (fast transistors and low passives at 1.7 V and 85 C) the constant-gm bias runs every current
+high: iref is 13.9 uA against 10.1 uA at tt, and the core takes 4.57 mA against 3.16 mA. High mode then
+draws 19.09 mW against the typical limit of 17 mW. Low mode draws 7.15 mW, so it is now under the 7.6 mW
+limit, because the follower's low-mode current fell from 1.75 to 1.4 mA. High mode rose with the
+follower's 4.55 mA. On the 3.5 mA design (commit a233966) the same crossing drew 16.49 and 7.71 mW. Fast
+transistors at 85 C and 1.9 V, not in the table, draw more still, and both modes exceed their limits
+there. The high-mode case is listed in signoff/pending.
 
 ## Model at the crossings
 
