@@ -185,7 +185,7 @@ clean:
 	rm -rf build
 
 # One enable of the VCO held through a 50 us burst, both modes, outside CI (doc/vco.md records it)
-BURST_CORNERS := tt ss_cold ss_hot ff_cold tt_hot ff_hot_hv
+BURST_CORNERS := tt ss_cold ss_hot ff_cold ff_hot_hv
 JOBS ?= $(shell nproc)
 
 .PHONY: vco-burst

@@ -5,14 +5,14 @@
 .include $ROOT/benches/vco_loads.inc
 .csparam t0={t0}
 
-* Gear, with abstol at 1 fA. vtail floats once the window has shut, and each
-* step's Newton residual on it adds up over the burst. With the trapezoidal
-* rule, or with abstol at its default 1 pA, the held node walked by 0.2 to
-* 2.6 mV/us depending on the step and reltol, against a leakage of a few uV/us.
-* Gear at 40 ps damps the tank a little and reads the frequency about 5% low,
-* so the windows are compared with each other, and the band and the LO stay
-* the tune decks' figures.
-.option klu reltol=3e-3 abstol=1e-15 method=gear
+* Tight tolerances: vtail floats once the window has shut, and each step's
+* Newton residual on it adds up over the burst. With reltol at 3e-3, or with
+* Gear, the held node walked by 0.1 to 4 mV/us depending on the step, and at
+* ss_cold under Gear it ran 0.7 V down within the burst. These settings left
+* under 0.01 mV/us over the first 6 us at ss_cold and ss_hot, for some three
+* times the CPU. The windows are compared with each other, and the band and
+* the LO stay the tune decks' figures.
+.option klu reltol=3e-4 abstol=1e-15 vntol=1e-9
 
 * Supplies, from zero as in the other VCO decks
 .func vstep(t0) {0.5 + 0.5 * tanh((time - t0) / 0.3n)}

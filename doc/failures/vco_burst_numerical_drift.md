@@ -1,18 +1,20 @@
 # The held tail walked in long transients
 
-In transients of several microseconds the held vtail walked down by 0.2 to 2.6 mV/us at tt and ss at 85 C,
-although its leakage gave a rise of at most a few mV/us (original clamp) or a few uV/us (clamp at l = 0.5).
-The rate changed with the time step and the tolerances: with the clamp at l = 0.5 and ff, 1.9 V, 85 C,
-over 1 to 3 us, trapezoidal at 40 ps and reltol 1e-4 gave -0.16 mV/us, Gear at 40 ps -0.46 mV/us,
-Gear at 20 ps -2.2 mV/us (at tt, 85 C), and Gear at 40 ps with abstol 1e-15 -0.08 mV/us (plain ngspice
-runs of a 3 us enable, schematic).
+In transients of several microseconds the held vtail walked by 0.1 to 4 mV/us, mostly downwards, although
+its leakage gives a few uV/us once the clamp is at l = 0.5 (hold bench). The rate changed with the method,
+the step and the tolerances, and from corner to corner. With the clamp at 4/0.5 um, Gear at 40 ps with
+abstol 1e-15 walked it by -0.004 mV/us at tt, 85 C but by -0.44 mV/us on average over 50 us at ss_hot,
+and at ss_cold it ran 0.7 V down within the 50 us, the core current tripling. Gear at 20 ps walked faster
+than at 40 ps (plain ngspice and signoff sim runs of the burst decks, schematic). No warning was printed.
 
 Cause: vtail floats once the window has shut, and it is coupled to the tail's drain, which swings at twice
-the carrier. Each time step leaves a Newton residual on the node within the tolerances, and over 10^5 steps
-the residuals add up to a drift. abstol at its default of 1 pA alone allows some 0.6 mV/us on 1.75 pF.
+the carrier. Each time step leaves a Newton residual on the node within the tolerances, and over 10^6 steps
+the residuals add up. More steps add more, so a shorter step does not help, and abstol at its default of
+1 pA alone allows some 0.6 mV/us on 1.75 pF.
 
-Fix: the burst decks run Gear with abstol at 1 fA. The walk that is left, about 0.08 mV/us, is the
-simulator's and is counted in the burst's rows, where it costs some 4 mV over 50 us. The hold bench takes
-the drift from the leakage at the operating point instead, where no step is involved. Gear at 40 ps reads
-the frequency some 5% low, so the burst's windows are compared with each other and the band stays the tune
-decks' figure.
+Fix: the burst decks run the trapezoidal rule at 40 ps with reltol 3e-4, abstol 1e-15 and vntol 1e-9. Over
+the first 6 us of an enable into high mode the held vtail then moved by -0.008 mV/us at ss_cold and
+-0.0004 mV/us at ss_hot, for about three times the CPU of reltol 3e-3. Gear with reltol 1e-4 did as well
+at ss_hot but took some ten times the CPU, and the trapezoidal rule with reltol 1e-4 stopped at ss_cold in
+the varactor model ("out of range for cosh"). The hold bench takes the drift from the leakage at the
+operating point, where no step is involved.
